@@ -1,0 +1,70 @@
+# ============================================================================
+# Makefile  Layouts, netlists, sign-off and tests of kristalcells
+# ============================================================================
+
+PYTHON  ?= python3
+VENV    := build/venv
+PY      := $(VENV)/bin/python
+CONFIGS := primitives comparator channel
+
+export PDK          := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: all venv layouts signoff test clean
+
+all: layouts
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+
+$(PY): pyproject.toml
+	$(PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' || \
+	    { echo "kristalcells needs Python 3.11 as $(PYTHON)"; exit 1; }
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e .
+	touch $(PY)
+
+venv: $(PY)
+
+# ----------------------------------------------------------------------------
+# Layouts and netlists
+# ----------------------------------------------------------------------------
+
+layouts: $(PY)
+	$(PY) -m kristalcells.build_primitives
+	$(PY) -m blocks.kc_comparator
+
+# ----------------------------------------------------------------------------
+# Sign-off of every configuration
+# ----------------------------------------------------------------------------
+
+# Every run is whole. A run that ends in FAIL or ERROR fails the target after
+# all runs have printed their verdicts.
+signoff: layouts
+	@failed=0; \
+	for config in $(CONFIGS); do \
+	    start=$$(date +%s); \
+	    signoff run signoff/$$config.toml > build/signoff-$$config.txt 2>&1; \
+	    tail -n 40 build/signoff-$$config.txt; \
+	    verdict=$$(tail -n 1 build/signoff-$$config.txt); \
+	    echo "== $$config: $$verdict ($$(( $$(date +%s) - start )) s)"; \
+	    case "$$verdict" in \
+	        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	        *) failed=1 ;; \
+	    esac; \
+	done; \
+	echo "== open items (signoff/pending)"; \
+	cat signoff/pending; \
+	exit $$failed
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+test: $(PY)
+	$(PY) -m pytest -q
+
+clean:
+	rm -rf build

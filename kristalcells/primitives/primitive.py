@@ -1,0 +1,105 @@
+# ============================================================================
+# primitive.py  Primitive cell record and its build files
+# ============================================================================
+
+import dataclasses
+import json
+import re
+from pathlib import Path
+
+import gdstk
+
+from .. import pdk
+from ..pcell import BUILD, DeviceCell
+from ..pdk import ParameterError
+
+# Device cells loaded from the PCell cache, shared by every primitive of the process so that a block
+# that places several primitives holds each device cell once.
+_LOADED = {}
+
+
+@dataclasses.dataclass(frozen=True)
+class Ring:
+    net: str
+    kind: str
+    layers: tuple
+    region: tuple
+    outer: tuple
+
+    def manifest(self):
+        return {"net": self.net, "kind": self.kind, "layers": list(self.layers),
+                "region": list(self.region), "outer": list(self.outer)}
+
+
+@dataclasses.dataclass
+class Primitive:
+    name: str
+    cell: gdstk.Cell
+    bbox: tuple
+    rails: dict
+    spice: str
+    rings: list = dataclasses.field(default_factory=list)
+    ports: list = dataclasses.field(default_factory=list)
+
+    def place(self, cell, origin=(0, 0)):
+        """Places the primitive in a block's cell and returns its rails moved with it."""
+        cell.add(gdstk.Reference(self.cell, origin))
+        dx, dy = origin
+        return {net: [(layer, (x0 + dx, y0 + dy, x1 + dx, y1 + dy)) for layer, (x0, y0, x1, y1) in rails]
+                for net, rails in self.rails.items()}
+
+
+def check_name(value, parameter):
+    if not isinstance(value, str) or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", value):
+        raise ParameterError(parameter, f"{value!r} is not a name of letters, digits and underscores that starts with a letter")
+    return value
+
+
+def loaded(device: DeviceCell):
+    key = (device.name, device.path.stat().st_mtime_ns)
+    if key not in _LOADED:
+        _LOADED[key] = device.load()
+    return _LOADED[key]
+
+
+def device_shapes(source, kit=pdk.KIT):
+    """Activ extent, source and drain strips and gate fingers of a MOS PCell, in nm, from left to right."""
+    def boxes(layer):
+        number, datatype = pdk.layer(layer, kit=kit)
+        found = set()
+        for polygon in source.polygons:
+            if polygon.layer == number and polygon.datatype == datatype:
+                (x0, y0), (x1, y1) = polygon.bounding_box()
+                found.add(tuple(int(round(value * 1000)) for value in (x0, y0, x1, y1)))
+        return sorted(found)
+
+    activ = boxes("Activ")
+    if not activ:
+        raise ParameterError("device", f"{source.name} has no Activ, so it is no MOS device cell")
+    extent = (min(box[0] for box in activ), min(box[1] for box in activ), max(box[2] for box in activ), max(box[3] for box in activ))
+    return {"activ": extent, "strips": boxes("Metal1"), "fingers": boxes("GatPoly")}
+
+
+def um_box(box):
+    return tuple(round(value / 1000, 3) for value in box)
+
+
+def write(primitive, build=None):
+    """Writes build/gds/NAME.gds, build/spice/NAME.spice and build/manifest/NAME.json."""
+    build = Path(build) if build else BUILD
+    for folder in ("gds", "spice", "manifest"):
+        (build / folder).mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(primitive.cell, *primitive.cell.dependencies(True))
+    library.write_gds(str(build / "gds" / f"{primitive.name}.gds"))
+    (build / "spice" / f"{primitive.name}.spice").write_text(primitive.spice)
+    manifest = {
+        "name":  primitive.name,
+        "kit":   pdk.KIT,
+        "bbox":  list(primitive.bbox),
+        "ports": primitive.ports,
+        "rails": {net: [[layer, list(box)] for layer, box in rails] for net, rails in primitive.rails.items()},
+        "rings": [ring.manifest() for ring in primitive.rings],
+    }
+    (build / "manifest" / f"{primitive.name}.json").write_text(json.dumps(manifest, indent=1) + "\n")
+    return primitive

@@ -1,0 +1,65 @@
+# kristalcells
+
+kristalcells is a Python layout library for the IHP SG13G2 process. It draws
+analog cells from the kit's SG13_dev PCells, places and wires them with gdstk,
+and proves them on one block, a photon-counting current comparator channel for
+a LiDAR receiver.
+
+## 1. Commands
+
+Two commands serve a new user on a fresh machine. Each makes its own Python
+environment under build/ on first use.
+
+| Command     | Action |
+|-------------|--------|
+| `make signoff` | Builds every layout and netlist, then runs `signoff run` on every configuration in signoff/ |
+| `make test`    | Runs the tests |
+
+`make signoff` prints each configuration's verdict and then the open items of
+signoff/pending. It fails when any run ends in SIGNOFF FAIL or SIGNOFF ERROR.
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that every failing item is listed in signoff/pending with its reason.
+
+## 2. Tools
+
+The project needs the tools below on the PATH. CI installs the Python
+packages itself.
+
+| Tool | Use |
+|------|-----|
+| `signoff`   | The project's sign-off: DRC, LVS, extraction and the specification rows over corners |
+| `klayout`   | Runs the SG13_dev PCells under `klayout -zz -r` |
+| `ngspice`   | Simulation of the schematics and benches |
+| `magic`, `netgen` | Extraction and LVS, called by `signoff` |
+| Python 3.11 | The library, with gdstk, klayout, numpy, scipy, jinja2 and pytest |
+
+The IHP SG13G2 kit must be installed under `$PDK_ROOT/ihp-sg13g2`.
+
+## 3. Blocks
+
+The blocks and their state are listed below. signoff/pending lists every item
+that is not signed off yet.
+
+| Cell | Configuration | State |
+|------|---------------|-------|
+| Primitive test cells | signoff/primitives.toml | DRC and LVS clean, characterisation benches not written |
+| kc_comparator        | signoff/comparator.toml | schematic, layout and benches |
+| kc_channel           | signoff/channel.toml    | specification only, no schematic or layout |
+
+## 4. Repository
+
+The folders are listed below.
+
+| Path | Contents |
+|------|----------|
+| kristalcells/ | The library: kit data, PCell runner, routing, primitives, sizing |
+| blocks/       | Generators of the blocks |
+| cells/        | Schematics, written apart from the layouts |
+| benches/      | ngspice decks |
+| signoff/      | Sign-off configurations, locked copies and the pending list |
+| tests/        | pytest, with tests/cases for own inputs and tests/faults for planted faults |
+| doc/          | Datasheets and the design review table |
+
+The files signoff/corners.toml, signoff/channel.limits.toml and
+signoff/dac.limits.toml are locked copies of the specification. They are
+never edited.
