@@ -18,7 +18,7 @@ from .pdk import ParameterError
 ROW_GAP       = 2000   # between row outlines, the n-well space of wells on different nets (NW.b1) and some
 CHANNEL_GAP   = 1000   # from the widest row to the first track
 TRACK_WIDTH   = 300
-TRACK_PITCH   = 600
+TRACK_PITCH   = 1000   # a wide space, which halves the coupling between neighbouring tracks
 TRACK_SPACE   = 600    # along a track, between the ends of two nets that share its x
 RAIL_OVERLAP  = 300
 
@@ -43,7 +43,7 @@ def _nm(value):
 
 
 class Block:
-    """Primitives stacked bottom to top, left-aligned, and a channel of vertical Metal3 tracks to their right.
+    """Primitives stacked bottom to top, right-aligned, and a channel of vertical Metal3 tracks to their right.
 
     Every Metal2 rail of a row runs right into the channel, up to the track of its net, and a Via2 joins them.
     Nets whose rails span separate heights share a track's x."""
@@ -62,10 +62,10 @@ class Block:
     # ------------------------------------------------------------------------
 
     def stack(self, primitive, gap=ROW_GAP):
-        """Places a primitive above the last one, its left edge at x = 0."""
-        x0, y0, _, _ = (_nm(value) for value in primitive.bbox)
+        """Places a primitive above the last one, its right edge on the channel's side, x = 0."""
+        x0, y0, x1, _ = (_nm(value) for value in primitive.bbox)
         bottom = self._top + (gap if self.placed else 0)
-        origin = (-x0, bottom - y0)
+        origin = (-x1, bottom - y0)
         rails = primitive.place(self.cell, (origin[0] / 1000, origin[1] / 1000))
         self.placed.append(Placed(primitive, origin, rails))
         self._top = bottom + _nm(primitive.bbox[3]) - y0
@@ -75,8 +75,10 @@ class Block:
     # Channel
     # ------------------------------------------------------------------------
 
-    def route(self, nets=None):
-        """Draws the tracks and the rail extensions of every net found on two rails or more, or of the given nets."""
+    def route(self, nets=None, first=()):
+        """Draws the tracks and the rail extensions of every net found on two rails or more, or of the given nets.
+
+        The nets in first take the columns nearest the rows, in their order, for the least wire."""
         spans = {}
         for placed in self.placed:
             for net, rails in placed.rails.items():
@@ -86,33 +88,35 @@ class Block:
                     spans.setdefault(net, []).append(tuple(_nm(value) for value in box))
         if nets is None:
             nets = [net for net, boxes in spans.items() if len(boxes) > 1]
-        missing = [net for net in nets if net not in spans]
+        missing = [net for net in [*nets, *first] if net not in spans]
         if missing:
             raise ParameterError("nets", f"{', '.join(missing)} have no Metal2 rail in the block")
+        start = CHANNEL_GAP
 
-        right = max(_nm(placed.primitive.bbox[2]) + placed.origin[0] for placed in self.placed)
-        start = pdk.snap_nm(right + CHANNEL_GAP, self.kit)
-
-        # Left-edge packing of the nets' height ranges into track positions
-        ranges = []
         shortest = -(-routing.minimum_area("Metal3", self.kit) // TRACK_WIDTH)
         shortest += shortest % (2 * pdk.grid_nm(self.kit))
+        ranges = {}
         for net in nets:
             bottom, top = min(box[1] for box in spans[net]), max(box[3] for box in spans[net])
             if top - bottom < shortest:
                 middle = pdk.snap_nm((bottom + top) // 2, self.kit)
                 bottom, top = middle - shortest // 2, middle + shortest // 2
-            ranges.append((bottom, top, net))
-        ranges.sort()
+            ranges[net] = (bottom, top)
+
+        # Each net takes the first column where it keeps the track space from every net already there
+        order = [net for net in first if net in ranges]
+        order += sorted((net for net in ranges if net not in first), key=lambda net: ranges[net])
         columns = []
-        for bottom, top, net in ranges:
-            for index, last_top in enumerate(columns):
-                if bottom >= last_top + TRACK_SPACE:
-                    columns[index] = top
+        for net in order:
+            bottom, top = ranges[net]
+            for index, taken in enumerate(columns):
+                if all(bottom >= other_top + TRACK_SPACE or top + TRACK_SPACE <= other_bottom
+                       for other_bottom, other_top in taken):
+                    taken.append((bottom, top))
                     break
             else:
                 index = len(columns)
-                columns.append(top)
+                columns.append([(bottom, top)])
             self.tracks[net] = Track(net, start + index * TRACK_PITCH + TRACK_WIDTH // 2, bottom, top)
 
         half = TRACK_WIDTH // 2

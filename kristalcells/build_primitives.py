@@ -10,6 +10,7 @@ import gdstk
 
 from . import pcell, pdk, routing
 from .primitives import guard_ring, mos_row
+from .primitives.rppd_string import rppd_string
 from .primitives.guard_ring import ring_metal_sides
 from .primitives.primitive import Primitive, device_shapes, loaded, um_box, write
 
@@ -72,6 +73,10 @@ TEST_CELLS = {
                                           pattern="ABAB", devices=PAIR, body="VDD")),
     "kc_pmos_pair_tied":   (mos_row, dict(device="sg13_lv_pmos", length=0.3, finger_width=0.75, fingers=2,
                                           pattern="ABBA", devices=PAIR, body="S")),
+    "kc_rhigh_loads":      (rppd_string, dict(segments=[(9.5, "VDD", "OUTA"), (9.5, "VDD", "OUTB")], device="rhigh",
+                                              width=0.5, body="VSS")),
+    "kc_rhigh_series":     (rppd_string, dict(segments=[(4.0, "A", "N1"), (4.0, "N2", "N1"), (4.0, "N2", "B")],
+                                              device="rhigh", width=1.0, body="VSS", internal=("N1", "N2"))),
     "kc_ptap_ring":        (ring_around_device, dict(kind="ptap", device="sg13_lv_nmos", net="VSS")),
     "kc_ntap_ring":        (ring_around_device, dict(kind="ntap", device="sg13_lv_pmos", net="VDD")),
 }

@@ -66,11 +66,11 @@ def _heads(source, kit):
 # Row
 # ----------------------------------------------------------------------------
 
-def rppd_string(name, segments, device="rhigh", width=0.5, body="VSS", dummies=1, ring=True, kit=pdk.KIT,
-                build=None, cache=None):
+def rppd_string(name, segments, device="rhigh", width=0.5, body="VSS", internal=(), dummies=1, ring=True,
+                kit=pdk.KIT, build=None, cache=None):
     """Vertical resistor segments side by side, each (length, bottom net, top net), with dummy segments at both ends.
 
-    A net found only on the same end of two neighbouring segments is a series node and gets a Metal1 bridge.
+    Each internal net is a series node on the same end of two neighbouring segments and gets a Metal1 bridge.
     Every other net gets a Metal2 rail, below the row for bottom ends and above it for top ends. The dummies
     are shorted to the body, which ties the ptap ring."""
     pdk.check_kit(kit)
@@ -83,6 +83,11 @@ def rppd_string(name, segments, device="rhigh", width=0.5, body="VSS", dummies=1
     if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 0:
         raise ParameterError("dummies", f"{dummies!r} is not a whole number of dummy segments of 0 or more")
     segments = [_segment(value, index) for index, value in enumerate(segments)]
+    for net in internal:
+        places = [(index, side) for index, segment in enumerate(segments)
+                  for side, end in (("bottom", segment.bottom), ("top", segment.top)) if end == net]
+        if len(places) != 2 or places[0][1] != places[1][1] or places[1][0] - places[0][0] != 1:
+            raise ParameterError("internal", f"{net} is not on the same end of two neighbouring segments and nowhere else")
     width_nm = pdk.check_grid(pdk.to_nm(width, "width"), "width", kit)
     minimum_width = pdk.device_limit(f"{device}_minW", kit)
     if width_nm < minimum_width:
@@ -103,7 +108,7 @@ def rppd_string(name, segments, device="rhigh", width=0.5, body="VSS", dummies=1
     cells = dict(zip(sorted(set(lengths)), pcell.device_cells(requests, kit, cache)))
 
     cell = gdstk.Cell(name)
-    drawn = _draw(cell, row, cells, width_nm, body, ring, kit)
+    drawn = _draw(cell, row, cells, width_nm, body, set(internal), ring, kit)
     spice = _spice(name, device, segments, width_nm, lengths, body, drawn["ports"])
     (x0, y0), (x1, y1) = cell.bounding_box()
     primitive = Primitive(name, cell, (round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)), drawn["rails"],
@@ -111,7 +116,7 @@ def rppd_string(name, segments, device="rhigh", width=0.5, body="VSS", dummies=1
     return write(primitive, build)
 
 
-def _draw(cell, row, cells, width_nm, body, ring, kit):
+def _draw(cell, row, cells, width_nm, body, bridged, ring, kit):
     pitch = width_nm + SEGMENT_SPACE + 400
     heads = []
     for index, (length, bottom, top, dummy) in enumerate(row):
@@ -122,13 +127,10 @@ def _draw(cell, row, cells, width_nm, body, ring, kit):
         heads.append({"bottom": (bx0 + x, by0, bx1 + x, by1), "top": (tx0 + x, ty0, tx1 + x, ty1),
                       "nets": (bottom, top), "dummy": dummy})
 
-    # Series nodes: a net on one end of two neighbours and nowhere else
     ends = {}
     for index, head in enumerate(heads):
         for side, net in zip(("bottom", "top"), head["nets"]):
             ends.setdefault(net, []).append((index, side))
-    bridged = {net for net, places in ends.items() if net != body and len(places) == 2
-               and places[0][1] == places[1][1] and abs(places[0][0] - places[1][0]) == 1}
     for net in sorted(bridged):
         (first, side), (second, _) = ends[net]
         x0, y0, _, y1 = heads[first][side]
@@ -177,9 +179,9 @@ def _draw(cell, row, cells, width_nm, body, ring, kit):
         _box(cell, "Metal1", x0, bottom_rail[body], x0 + STRAP_WIDTH, y1)
         via1(x0 + half, bottom_rail[body])
 
-    (x0, _), (x1, _) = cell.bounding_box()
-    lowest = min(bottom_rail.values())
-    highest = max(top_rail.values()) + RAIL_WIDTH if top_rail else top
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    lowest = min(min(bottom_rail.values()), pdk.snap_nm(y0 * 1000, kit))
+    highest = max(max(top_rail.values()) + RAIL_WIDTH if top_rail else top, pdk.snap_nm(y1 * 1000, kit))
     content = (pdk.snap_nm(x0 * 1000, kit), lowest, pdk.snap_nm(x1 * 1000, kit), highest)
 
     rings, side_centres = [], []
