@@ -38,6 +38,8 @@ ROWS = {
     "p1r":     (PMOS, 0.5,  4.0,  1, "A",    {"A": ("VSS", "GPR", "YR")}, "YR"),
     "pdr":     (PMOS, 0.5,  4.0,  2, "AAA",  {"A": ("GPR", "GPR", "MIDR")}, "MIDR"),
     "gain":    (NMOS, 0.13, 1.0,  1, "AB",   {"A": ("GP", "Y", "VSS"), "B": ("GPR", "YR", "VSS")}, "VSS"),
+    "damp":    [(8.35, "Y", "RD1"), (8.35, "RD2", "RD1"), (8.35, "RD2", "RD3"),
+                (8.35, "RD4", "RD3"), (8.35, "RD4", "RD5"), (8.35, "YR", "RD5")],
     "tail":    (NMOS, 0.5,  0.5,  2, "FFGGHHKKBKKHHGGFF", TAIL, "VSS"),
     "bias":    [(12.5, "VDD12", "RB1"), (12.5, "RB2", "RB1"), (12.5, "RB2", "RB3"),
                 (12.5, "RB4", "RB3"), (12.5, "RB4", "RB5"), (12.5, "NB", "RB5")],
@@ -58,6 +60,9 @@ ROWS = {
 }
 
 
+# Nodes inside the series strings, joined by Metal1 bridges
+SERIES_NODES = ("RB1", "RB2", "RB3", "RB4", "RB5", "RD1", "RD2", "RD3", "RD4", "RD5")
+
 # Nets on the decision path, nearest the rows
 CRITICAL = ("S1A", "S1B", "S2A", "S2B", "S3A", "S3B", "S4A", "S4B", "DEC", "M7", "OUTB", "OUT", "GP", "Y", "GN")
 
@@ -67,7 +72,7 @@ def build(build=None):
     for suffix, row in ROWS.items():
         name = f"{NAME}_{suffix}"
         if isinstance(row, list):
-            internal = [net for net in ("RB1", "RB2", "RB3", "RB4", "RB5") if any(net in segment for segment in row)]
+            internal = [net for net in SERIES_NODES if any(net in segment for segment in row)]
             primitive = rppd_string(name, row, device="rhigh", width=0.5, body="VSS", internal=internal, build=build)
         else:
             device, length, finger, fingers, pattern, devices, body = row

@@ -38,6 +38,20 @@ XN1R   VDD12 GNR YR    VSS   sg13_lv_nmos w=8u    l=0.5u  ng=2
 XP1R   VSS  GPR  YR    YR    sg13_lv_pmos w=4u    l=0.5u  ng=1
 
 * ----------------------------------------------------------------------------
+* Damping of the input loop
+* ----------------------------------------------------------------------------
+* RD1 to RD6, 130 kohm in all, tie Y to YR. No current flows at zero input,
+* where Y equals YR. The conductance damps the ringing of the input loop,
+* which otherwise gives a second output pulse about 10 ns after a long input
+* pulse (design review, finding RC-2).
+XRD1   Y    RD1  VSS   rhigh w=0.5u l=8.35u
+XRD2   RD2  RD1  VSS   rhigh w=0.5u l=8.35u
+XRD3   RD2  RD3  VSS   rhigh w=0.5u l=8.35u
+XRD4   RD4  RD3  VSS   rhigh w=0.5u l=8.35u
+XRD5   RD4  RD5  VSS   rhigh w=0.5u l=8.35u
+XRD6   YR   RD5  VSS   rhigh w=0.5u l=8.35u
+
+* ----------------------------------------------------------------------------
 * Tail bias
 * ----------------------------------------------------------------------------
 * The tail current follows VDD12 over the rhigh string RB1 to RB6, so the

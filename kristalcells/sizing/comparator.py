@@ -79,6 +79,12 @@ RESISTORS = {
     "R3B": ("rhigh", 0.5, 10.2),
     "R4A": ("rhigh", 0.5, 12.5),
     "R4B": ("rhigh", 0.5, 12.5),
+    "RD1": ("rhigh", 0.5, 8.35),
+    "RD2": ("rhigh", 0.5, 8.35),
+    "RD3": ("rhigh", 0.5, 8.35),
+    "RD4": ("rhigh", 0.5, 8.35),
+    "RD5": ("rhigh", 0.5, 8.35),
+    "RD6": ("rhigh", 0.5, 8.35),
 }
 
 # Reference current into IREF, the stack ratio ND/N1 = PD/P1, and the
@@ -426,10 +432,13 @@ def predict(corner_name):
     # Open and closed loop at Y
     # The stack ND and PD floats GN on GP, so GP sees gds of N2 and P3 and, through the stack, of P2.
     # KCL at Y with vGN = vGP = -A vY gives Zin = 1/(gY + (gm,N1 + gm,P1) A).
+    # The damping string RD1 to RD6 runs to YR, which the replica holds still, so it adds its conductance at Y
+    # in closed loop. The open-loop figure is that of the followers alone.
+    damping = 1.0 / sum(resistance(corner_name, f"RD{index}") for index in range(1, 7))
     y_conductance = n1.gm + n1_gmb + n1.gds + p1.gm + p1.gds
     loop_gain = n2.gm / (n2.gds + p3.gds + p2.gds)
     zin_open = 1.0 / y_conductance
-    zin_closed = 1.0 / (y_conductance + (n1.gm + p1.gm) * loop_gain)
+    zin_closed = 1.0 / (y_conductance + damping + (n1.gm + p1.gm) * loop_gain)
 
     # Loop skew against the ideal ratio
     # The skew is the stack voltage less the follower Vgs sum at Iref/k. It comes from the body effect of

@@ -43,7 +43,7 @@ that is not signed off yet.
 | Cell | Configuration | State |
 |------|---------------|-------|
 | Primitive test cells | signoff/primitives.toml | DRC and LVS clean, characterisation benches not written |
-| kc_comparator        | signoff/comparator.toml | schematic, layout and benches |
+| kc_comparator        | signoff/comparator.toml | DRC and LVS clean; offset, idle, power and OUT-at-idle rows met after extraction; delay, pulse, recovery and train rows open |
 | kc_channel           | signoff/channel.toml    | specification only, no schematic or layout |
 
 ## 4. Repository
@@ -59,6 +59,17 @@ The folders are listed below.
 | signoff/      | Sign-off configurations, locked copies and the pending list |
 | tests/        | pytest, with tests/cases for own inputs and tests/faults for planted faults |
 | doc/          | Datasheets and the design review table |
+
+The datasheet of the comparator is doc/comparator.rst, and the review findings
+with their cover are in doc/design_review.rst.
+
+## 5. Hand sizing
+
+`build/venv/bin/python -m kristalcells.sizing.comparator` prints the hand
+sizing of the comparator at the five corners: idle current, Zin open and
+closed loop, loop gain, gate swing, headroom of every device on the decision
+path and the offset. The tests compare it with .op and .ac of the schematic
+at tt.
 
 The files signoff/corners.toml, signoff/channel.limits.toml and
 signoff/dac.limits.toml are locked copies of the specification. They are
