@@ -122,6 +122,24 @@ Metal3 tracks. Every Metal2 rail of a row runs into the channel to the track
 of its net. The nets of the decision path take the tracks nearest the rows.
 The ports are labelled on their tracks in the top cell.
 
+The table lists the rows from the bottom of the block to its top.
+
+=========================  ==========================================================
+Rows                       Devices
+=========================  ==========================================================
+pd, p1, stack              PD, P1, ND with N1 of the input core
+mirror                     MR, P2, P3, P2R and P3R in one interdigitated row
+stackr, p1r, pdr           the replica core
+gain                       N2 and N2R
+damp                       RD1 to RD6
+tail, bias                 NB with T2 to T5, and RB1 to RB6
+s1, r1 to s5               the decision stages, each followed by its loads
+p7, i1n, i1p, i2n, i2p     the load of stage 5 and the output inverters
+=========================  ==========================================================
+
+The block measures 45.2 um by 259.3 um, 11708 um2 as signoff reports it. It
+is clean in DRC and LVS in the sign-off run of signoff/comparator.toml.
+
 5. Results
 ----------
 

@@ -19,7 +19,8 @@ NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # ngspice prints these for a run that went wrong, whatever it printed after
 FAULTS = re.compile(r"(?im)^(?:error|fatal)\b.*$|could not find a valid modelname|simulation interrupted|"
-                    r"timestep too small|singular matrix|no such vector|measure .* failed")
+                    r"timestep too small|singular matrix|no such vector|measure .* failed|"
+                    r"vector .* is not available")
 
 
 class SimulationError(RuntimeError):

@@ -103,12 +103,10 @@ def test_failed_measure_raises(tt):
 
 
 def test_unknown_vector_in_an_expression_raises(tt):
-    with pytest.raises(SimulationError, match="v\\(nowhere\\)"):
+    with pytest.raises(SimulationError, match="nowhere"):
         spice.run(DIVIDER, tt, "op\nlet lost = v(nowhere)\nprint lost\n", name="vector")
 
 
-@pytest.mark.xfail(strict=False, reason="ngspice only warns 'vector ... is not available' on a bare print, "
-                                        "and spice.FAULTS does not list that warning")
 def test_printing_an_unknown_vector_raises(tt):
     with pytest.raises(SimulationError):
         spice.run(DIVIDER, tt, "op\nprint v(nowhere)\n", name="vector")
