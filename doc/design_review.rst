@@ -143,15 +143,15 @@ kept). The table lists the best figure of each.
 =====================================================  ========================  ====================================
 Attempt                                                Delay rise and fall       Trains and pulses
 =====================================================  ========================  ====================================
-Decision on GP against GPR, the reviewed plan          about 1.5 ns or more      not run
+Decision on GP against GPR, the plan of the first      GP crossed GPR 0.9 to     not run
+review                                                 1 ns after the step
 Decision on Y against YR, this design                  1.08 and 1.31 ns at tt    single pulse detected, 15 of 16
                                                                                  train pulses missed
-                                                       1 ns after the step                                           
 Core devices at L = 0.13 um, GP damped by R and C,     1.06 to 1.90 ns at tt     14 or 15 of 16 missed
 Miller capacitance GP to Y, bypass GN to GP
 Resistive-feedback front end with a replica            2.1 to 2.4 ns             single pulse missed
 Common-gate front end at 20 uA, resistor load          1.47 and 2.60 ns at tt    single pulse missed
-Decision on the current of P1 through a mirror         4.6 to 11 ns              single pulse missed                 
+Decision on the current of P1 through a mirror         4.6 to 11 ns              single pulse missed
 RD1 to RD6, 130 kohm from Y to YR                      1.09 and 1.33 ns at tt    removes the second output pulse
 =====================================================  ========================  ====================================
 
@@ -181,15 +181,16 @@ stage three to four times slower.
 6. CI time
 ----------
 
-The table lists the measured times of one CI run on a clean clone with two
-cores.
+The table lists the times that one run of .ci/run printed on a clean clone
+with two cores and an empty HOME, at commit 6340091 of this work. The bench
+tests added later take about 5 s more.
 
-=================================  ========
-Step                               Time
-=================================  ========
-Python environment and tests       about 2 min
-signoff run of the primitives      about 15 s
-signoff run of the comparator      1 min 47 s
-signoff run of the channel         under 5 s
-Whole CI run                       see the closing note of the issue
-=================================  ========
+=====================================  ==========
+Step                                   Time
+=====================================  ==========
+Python environment, tests and layouts  about 2.5 min
+signoff run of the primitives          6 s
+signoff run of the comparator          120 s
+signoff run of the channel             under 1 s
+Whole CI run                           284 s
+=====================================  ==========
