@@ -13,8 +13,8 @@ sizing and layout runs. The first review read the channel plan and found DR-1
 to DR-10 (Design review of the channel plan). The second review gave three
 cases (second review, cases 1 to 3). The third review had only the
 specification and the changed plan of the comparator (kc_comparator datasheet,
-sections 1 to 3) and worked cases RC-1 to RC-8 on its schematic. Each finding
-names the row, test or run that covers it. An open finding has a row on the
+sections 1 to 3) and worked cases RC-1 to RC-12 on its schematic. Each finding
+names the row, test or run meant to cover it. An open finding has a row on the
 pending list.
 
 2. Review of the channel plan
@@ -24,7 +24,7 @@ The table lists each finding of the first review with its state in this
 project.
 
 =====  ========  ==============================================  ===========================================  ====================
-ID     Severity  Fix in the plan                                 Covered by                                   State
+ID     Severity  Fix in the plan                                 Row or test meant to cover it                State
 =====  ========  ==============================================  ===========================================  ====================
 DR-1   high      Headroom on the decision path, 1 uA transient   comparator delay row at five corners,        open, delay row
                  at slow_cold before layout                      sizing test of the 1 uA step at slow_cold    unmet
@@ -106,7 +106,7 @@ within 46 nA and the idle current within 0.297 to 0.434 uA at all five
 corners, OUT is low at idle, the single pulse is counted once, and VDD12
 steps of 60 mV give no output edge.
 
-The sizing code found the cause of RC-7 by hand before the review ran. A
+The hand sizing predicts the same cause of RC-7. A
 threshold difference of one sigma between N2 and N2R, 15.3 mV, moves Y by
 13.8 mV against YR. The loop holds Y at 3 to 5 mV per uA, so the trip moves by
 -23 to +3 uA. The sizing test compares this with a schematic run in which N2

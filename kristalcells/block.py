@@ -93,8 +93,9 @@ class Block:
             raise ParameterError("nets", f"{', '.join(missing)} have no Metal2 rail in the block")
         start = CHANNEL_GAP
 
-        shortest = -(-routing.minimum_area("Metal3", self.kit) // TRACK_WIDTH)
-        shortest += shortest % (2 * pdk.grid_nm(self.kit))
+        # Shortest track of the Metal3 minimum area, in whole pairs of grid steps so that its middle is on grid
+        step = 2 * pdk.grid_nm(self.kit)
+        shortest = -(-routing.minimum_area("Metal3", self.kit) // (TRACK_WIDTH * step)) * step
         ranges = {}
         for net in nets:
             bottom, top = min(box[1] for box in spans[net]), max(box[3] for box in spans[net])

@@ -12,6 +12,8 @@ import tempfile
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 ROOT    = Path(__file__).resolve().parents[1]
 BUILD   = ROOT / "build"
 CORNERS = ROOT / "signoff" / "corners.toml"
@@ -131,3 +133,16 @@ def values(text, names):
             raise SimulationError(f"the run printed {name} = {hits[0]}")
         found[name] = value
     return found
+
+
+def table(text, columns, what, rows=100):
+    """The numbers of a wrdata file, required to hold the given columns and at least the given rows."""
+    if not text.strip():
+        raise SimulationError(f"{what} wrote an empty table")
+    try:
+        data = np.loadtxt(text.splitlines(), ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{what} wrote an unreadable table: {error}") from None
+    if data.shape[1] != columns or len(data) < rows:
+        raise SimulationError(f"{what} wrote {data.shape} values, not {columns} columns over {rows} rows or more")
+    return data

@@ -158,3 +158,26 @@ def test_values_reads_each_name_once():
 def test_values_refuses_a_missing_repeated_or_garbled_line(text, words):
     with pytest.raises(SimulationError, match=words):
         spice.values(text, ["idle_ua"])
+
+
+# ----------------------------------------------------------------------------
+# Tables written by wrdata
+# ----------------------------------------------------------------------------
+
+GOOD_TABLE = "\n".join(f"{index * 0.01:g} {index * 1e-6:g}" for index in range(120))
+
+
+def test_table_reads_columns_and_rows():
+    data = spice.table(GOOD_TABLE, 2, "a sweep")
+    assert data.shape == (120, 2) and data[-1, 1] == pytest.approx(119e-6)
+
+
+@pytest.mark.parametrize("text, columns, rows", [
+    (GOOD_TABLE, 3, 100),
+    (GOOD_TABLE, 2, 121),
+    (GOOD_TABLE.replace("0.5 ", "0.5x "), 2, 100),
+    ("", 2, 100),
+])
+def test_table_of_the_wrong_shape_or_garbled_raises(text, columns, rows):
+    with pytest.raises(SimulationError, match="a sweep"):
+        spice.table(text, columns, "a sweep", rows=rows)

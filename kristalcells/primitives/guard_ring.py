@@ -6,7 +6,7 @@ import gdstk
 
 from .. import pdk, routing
 from ..pdk import ParameterError
-from .primitive import Primitive, Ring, check_name, um_box, write
+from .primitive import Primitive, Ring, box_nm, check_name, um_box, write
 
 KINDS = ("ptap", "ntap")
 
@@ -14,17 +14,13 @@ KINDS = ("ptap", "ntap")
 SMALLEST_REGION_NM = 500
 
 
-def _box(cell, layer, x0, y0, x1, y1):
-    return routing.rectangle(cell, layer, x0 / 1000, y0 / 1000, x1 / 1000, y1 / 1000)
-
-
 def _band(cell, layer, outer, inner):
     """A closed band between two boxes: full-width top and bottom pieces, and the sides between them."""
     (ox0, oy0, ox1, oy1), (ix0, iy0, ix1, iy1) = outer, inner
-    _box(cell, layer, ox0, oy0, ox1, iy0)
-    _box(cell, layer, ox0, iy1, ox1, oy1)
-    _box(cell, layer, ox0, iy0, ix0, iy1)
-    _box(cell, layer, ix1, iy0, ox1, iy1)
+    box_nm(cell, layer, ox0, oy0, ox1, iy0)
+    box_nm(cell, layer, ox0, iy1, ox1, oy1)
+    box_nm(cell, layer, ox0, iy0, ix0, iy1)
+    box_nm(cell, layer, ix1, iy0, ox1, iy1)
 
 
 def _grow(box, amount):
@@ -81,10 +77,10 @@ def draw_ring(cell, kind, region, net, well=True, kit=pdk.KIT):
     ox0, oy0, ox1, oy1 = outer
     for x in _row_of_cuts(ox0 + activ_enclosure, ox1 - activ_enclosure, contact, space, grid):
         for y in (oy0 + activ_enclosure, y1 + activ_enclosure):
-            _box(cell, "Cont", x, y, x + contact, y + contact)
+            box_nm(cell, "Cont", x, y, x + contact, y + contact)
     for y in _row_of_cuts(y0 + space, y1 - space, contact, space, grid):
         for x in (ox0 + activ_enclosure, x1 + activ_enclosure):
-            _box(cell, "Cont", x, y, x + contact, y + contact)
+            box_nm(cell, "Cont", x, y, x + contact, y + contact)
 
     if kind == "ptap":
         implant = pdk.rule("pSD_c1", kit)
@@ -93,7 +89,7 @@ def draw_ring(cell, kind, region, net, well=True, kit=pdk.KIT):
     else:
         well_box = _grow(outer, well_enclosure(kit))
         if well:
-            _box(cell, "NWell", *well_box)
+            box_nm(cell, "NWell", *well_box)
         else:
             _band(cell, "NWell", well_box, _grow(inner, -well_enclosure(kit)))
         layers = ("NWell", "Activ", "Cont", "Metal1")

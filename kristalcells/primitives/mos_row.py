@@ -6,10 +6,11 @@ import dataclasses
 
 import gdstk
 
-from .. import pcell, pdk, routing
+from .. import pcell, pdk
 from ..pdk import ParameterError
 from .guard_ring import draw_ring, ring_metal_sides
-from .primitive import Primitive, check_name, device_shapes, loaded, um_box, write
+from .primitive import (RAIL_SPACE, RAIL_WIDTH, STRAP_WIDTH, Primitive, box_nm, check_name, device_shapes,
+                        draw_rails, loaded, rail_via, write)
 
 # ----------------------------------------------------------------------------
 # Devices
@@ -35,9 +36,6 @@ ROW_DEVICES = {
 # Dimensions in nm that are the row's own choice, not kit rules
 # ----------------------------------------------------------------------------
 
-RAIL_WIDTH       = 300   # Via2 and its Metal2 endcaps, so a Metal3 wire can land anywhere
-RAIL_SPACE       = 250
-STRAP_WIDTH      = 260   # Metal1 under a Via1 with its endcaps
 FIRST_RAIL_GAP   = 300   # from the row's diffusion or gate pads to the first rail
 GATE_CONTACT_GAP = 230   # from the top of the source and drain strips to the gate contact
 BRIDGE_GAP       = 300
@@ -64,10 +62,6 @@ class Unit:
         """Nets of its source and drain strips from left to right."""
         first, second = (self.nets.drain, self.nets.source) if self.flipped else (self.nets.source, self.nets.drain)
         return [first if index % 2 == 0 else second for index in range(self.fingers + 1)]
-
-
-def _box(cell, layer, x0, y0, x1, y1):
-    return routing.rectangle(cell, layer, x0 / 1000, y0 / 1000, x1 / 1000, y1 / 1000)
 
 
 # ----------------------------------------------------------------------------
@@ -258,20 +252,20 @@ def _draw(cell, kind, islands, finger_nm, length_nm, body, ring, kit, cache):
         x0, _, x1, y1 = finger["box"]
         centre = finger["centre"]
         half = max(contact // 2 + poly_enclosure, (x1 - x0) // 2)
-        _box(cell, "GatPoly", x0, y1 - pdk.grid_nm(kit), x1, contact_bottom - poly_enclosure)
-        _box(cell, "GatPoly", centre - half, contact_bottom - poly_enclosure, centre + half, contact_bottom + contact + poly_enclosure)
-        _box(cell, "Cont", centre - contact // 2, contact_bottom, centre + contact // 2, contact_bottom + contact)
-        _box(cell, "Metal1", centre - half_strap, pad_bottom, centre + half_strap, pad_top)
+        box_nm(cell, "GatPoly", x0, y1 - pdk.grid_nm(kit), x1, contact_bottom - poly_enclosure)
+        box_nm(cell, "GatPoly", centre - half, contact_bottom - poly_enclosure, centre + half, contact_bottom + contact + poly_enclosure)
+        box_nm(cell, "Cont", centre - contact // 2, contact_bottom, centre + contact // 2, contact_bottom + contact)
+        box_nm(cell, "Metal1", centre - half_strap, pad_bottom, centre + half_strap, pad_top)
 
     # Dummy gate pads joined to the dummies' own strips at pad height
     for run in dummy_runs:
         bar_left = min(item["centre"] - half_strap if "centre" in item else item["box"][0] for item in run)
         bar_right = max(item["centre"] + half_strap if "centre" in item else item["box"][2] for item in run)
-        _box(cell, "Metal1", bar_left, pad_bottom, bar_right, pad_top)
+        box_nm(cell, "Metal1", bar_left, pad_bottom, bar_right, pad_top)
         for item in run:
             if "centre" not in item:
                 x0, _, x1, y1 = item["box"]
-                _box(cell, "Metal1", x0, y1, x1, pad_bottom)
+                box_nm(cell, "Metal1", x0, y1, x1, pad_bottom)
 
     # Gate rails above the row, source and drain rails below, in order of first appearance
     gate_nets = list(dict.fromkeys(finger["net"] for finger in fingers if not finger["dummy"]))
@@ -281,29 +275,27 @@ def _draw(cell, kind, islands, finger_nm, length_nm, body, ring, kit, cache):
     pitch = RAIL_WIDTH + RAIL_SPACE
     gate_rail = {net: pad_top + FIRST_RAIL_GAP + index * pitch for index, net in enumerate(gate_nets)}
     strip_rail = {net: bottom - FIRST_RAIL_GAP - RAIL_WIDTH - index * pitch for index, net in enumerate(strip_nets)}
-    via = pdk.rule("V1_a", kit)
 
     def via1(centre_x, rail_bottom):
-        middle = rail_bottom + RAIL_WIDTH // 2
-        _box(cell, "Via1", centre_x - via // 2, middle - via // 2, centre_x + via // 2, middle + via // 2)
+        rail_via(cell, centre_x, rail_bottom, kit)
 
     for finger in fingers:
         if not finger["dummy"]:
             rail = gate_rail[finger["net"]]
-            _box(cell, "Metal1", finger["centre"] - half_strap, pad_top, finger["centre"] + half_strap, rail + RAIL_WIDTH)
+            box_nm(cell, "Metal1", finger["centre"] - half_strap, pad_top, finger["centre"] + half_strap, rail + RAIL_WIDTH)
             via1(finger["centre"], rail)
     for strip in strips:
         x0, y0, x1, _ = strip["box"]
         centre = (x0 + x1) // 2
         rail = strip_rail[strip["net"]]
-        _box(cell, "Metal1", centre - half_strap, rail, centre + half_strap, y0)
+        box_nm(cell, "Metal1", centre - half_strap, rail, centre + half_strap, y0)
         via1(centre, rail)
 
     # Nets that are gates and strips too get a Metal1 bridge from their lower rail to their upper one
     right = max(box[2] for box in activ)
     for net in [net for net in gate_nets if net in strip_rail]:
         centre = right + BRIDGE_GAP + half_strap
-        _box(cell, "Metal1", centre - half_strap, strip_rail[net], centre + half_strap, gate_rail[net] + RAIL_WIDTH)
+        box_nm(cell, "Metal1", centre - half_strap, strip_rail[net], centre + half_strap, gate_rail[net] + RAIL_WIDTH)
         via1(centre, strip_rail[net])
         via1(centre, gate_rail[net])
         right = centre + half_strap
@@ -311,7 +303,7 @@ def _draw(cell, kind, islands, finger_nm, length_nm, body, ring, kit, cache):
     # Implant over the whole row
     if kind.implant:
         enclosure, gate_enclosure = pdk.rule("pSD_c", kit), pdk.rule("pSD_i", kit)
-        _box(cell, kind.implant, activ[0][0] - enclosure, min(box[1] for box in activ) - gate_enclosure,
+        box_nm(cell, kind.implant, activ[0][0] - enclosure, min(box[1] for box in activ) - gate_enclosure,
              activ[-1][2] + enclosure, max(box[3] for box in activ) + gate_enclosure)
 
     # Everything but the rails, whose ends follow the ring
@@ -333,21 +325,13 @@ def _draw(cell, kind, islands, finger_nm, length_nm, body, ring, kit, cache):
         rail_left, rail_right = content[0] - RAIL_MARGIN, content[2] + RAIL_MARGIN
         if kind.well:
             grow = pdk.rule("NW_c", kit)
-            _box(cell, "NWell", content[0] - grow, min(box[1] for box in activ) - grow,
+            box_nm(cell, "NWell", content[0] - grow, min(box[1] for box in activ) - grow,
                  content[2] + grow, max(box[3] for box in activ) + grow)
 
-    rails = {}
-    for net, rail in [*strip_rail.items(), *gate_rail.items()]:
-        box = (rail_left, rail, rail_right, rail + RAIL_WIDTH)
-        _box(cell, "Metal2", *box)
-        rails.setdefault(net, []).append(("Metal2", um_box(box)))
+    ports = list(dict.fromkeys([*gate_nets, *strip_nets]))
+    rails = draw_rails(cell, [*strip_rail.items(), *gate_rail.items()], rail_left, rail_right, ports, kit)
     for centre in side_centres:
         via1(centre, strip_rail[body])
-
-    ports = list(dict.fromkeys([*gate_nets, *strip_nets]))
-    for net in ports:
-        _, (x0, y0, x1, y1) = rails[net][0]
-        routing.label(cell, "Metal2", net, x0, y0, x1, y1, kit=kit)
     return {"rails": rails, "rings": rings, "ports": ports}
 
 

@@ -9,9 +9,15 @@ from pathlib import Path
 
 import gdstk
 
-from .. import pdk
+from .. import pdk, routing
 from ..pcell import BUILD, DeviceCell
 from ..pdk import ParameterError
+
+# Rail grid shared by the primitives, in nm, so that a block wires every row alike. A rail holds a Via2
+# with its Metal2 endcaps anywhere along it, and a strap a Via1 with its Metal1 endcaps.
+RAIL_WIDTH  = 300
+RAIL_SPACE  = 250
+STRAP_WIDTH = 260
 
 # Device cells loaded from the PCell cache, shared by every primitive of the process so that a block
 # that places several primitives holds each device cell once.
@@ -47,6 +53,32 @@ class Primitive:
         dx, dy = origin
         return {net: [(layer, (x0 + dx, y0 + dy, x1 + dx, y1 + dy)) for layer, (x0, y0, x1, y1) in rails]
                 for net, rails in self.rails.items()}
+
+
+def box_nm(cell, layer, x0, y0, x1, y1, kit=pdk.KIT):
+    """A rectangle given in nm."""
+    return routing.rectangle(cell, layer, x0 / 1000, y0 / 1000, x1 / 1000, y1 / 1000, kit=kit)
+
+
+def rail_via(cell, centre_x, rail_bottom, kit=pdk.KIT):
+    """A Via1 at the middle of a rail whose bottom edge is given, in nm."""
+    via, middle = pdk.rule("V1_a", kit), rail_bottom + RAIL_WIDTH // 2
+    box_nm(cell, "Via1", centre_x - via // 2, middle - via // 2, centre_x + via // 2, middle + via // 2, kit=kit)
+
+
+def draw_rails(cell, bottoms, left, right, ports, kit=pdk.KIT):
+    """Draws a Metal2 rail from left to right for each (net, bottom edge) and labels each port on its first rail.
+
+    Returns {net: [("Metal2", box in um)]}."""
+    rails = {}
+    for net, bottom in bottoms:
+        box = (left, bottom, right, bottom + RAIL_WIDTH)
+        box_nm(cell, "Metal2", *box, kit=kit)
+        rails.setdefault(net, []).append(("Metal2", um_box(box)))
+    for net in ports:
+        _, (x0, y0, x1, y1) = rails[net][0]
+        routing.label(cell, "Metal2", net, x0, y0, x1, y1, kit=kit)
+    return rails
 
 
 def check_name(value, parameter):

@@ -6,10 +6,11 @@ import dataclasses
 
 import gdstk
 
-from .. import pcell, pdk, routing
+from .. import pcell, pdk
 from ..pdk import ParameterError
 from .guard_ring import draw_ring, ring_metal_sides
-from .primitive import Primitive, check_name, loaded, um_box, write
+from .primitive import (RAIL_SPACE, RAIL_WIDTH, STRAP_WIDTH, Primitive, box_nm, check_name, draw_rails, loaded,
+                        rail_via, write)
 
 RESISTORS = ("rhigh", "rppd")
 
@@ -17,12 +18,8 @@ RESISTORS = ("rhigh", "rppd")
 # Dimensions in nm that are the row's own choice, not kit rules
 # ----------------------------------------------------------------------------
 
-SEGMENT_SPACE  = 800   # between the salicide blocks of neighbouring segments
-RAIL_WIDTH     = 300
-RAIL_SPACE     = 250
-STRAP_WIDTH    = 260
+SEGMENT_SPACE  = 800   # between the outlines of neighbouring segments
 FIRST_RAIL_GAP = 400
-BRIDGE_WIDTH   = 260
 RAIL_MARGIN    = 300
 
 
@@ -31,10 +28,6 @@ class Segment:
     length: float
     bottom: str
     top:    str
-
-
-def _box(cell, layer, x0, y0, x1, y1):
-    return routing.rectangle(cell, layer, x0 / 1000, y0 / 1000, x1 / 1000, y1 / 1000)
 
 
 def _segment(value, index):
@@ -117,7 +110,8 @@ def rppd_string(name, segments, device="rhigh", width=0.5, body="VSS", internal=
 
 
 def _draw(cell, row, cells, width_nm, body, bridged, ring, kit):
-    pitch = width_nm + SEGMENT_SPACE + 400
+    outline = max(round((cell_.bbox[2] - cell_.bbox[0]) * 1000) for cell_ in cells.values())
+    pitch = outline + SEGMENT_SPACE
     heads = []
     for index, (length, bottom, top, dummy) in enumerate(row):
         source = loaded(cells[length])
@@ -135,13 +129,13 @@ def _draw(cell, row, cells, width_nm, body, bridged, ring, kit):
         (first, side), (second, _) = ends[net]
         x0, y0, _, y1 = heads[first][side]
         _, _, x1, _ = heads[second][side]
-        _box(cell, "Metal1", x0, y0, x1, y1)
+        box_nm(cell, "Metal1", x0, y0, x1, y1)
 
     # Dummies shorted to the body by a Metal1 bar over both heads
     dummy_heads = [head for head in heads if head["dummy"]]
     for head in dummy_heads:
         x0, _, x1, y1 = head["top"]
-        _box(cell, "Metal1", x0, head["bottom"][1], x0 + STRAP_WIDTH, y1)
+        box_nm(cell, "Metal1", x0, head["bottom"][1], x0 + STRAP_WIDTH, y1)
 
     bottom = min(head["bottom"][1] for head in heads)
     top = max(head["top"][3] for head in heads)
@@ -152,12 +146,10 @@ def _draw(cell, row, cells, width_nm, body, bridged, ring, kit):
     step = RAIL_WIDTH + RAIL_SPACE
     bottom_rail = {net: bottom - FIRST_RAIL_GAP - RAIL_WIDTH - index * step for index, net in enumerate(bottom_nets)}
     top_rail = {net: top + FIRST_RAIL_GAP + index * step for index, net in enumerate(top_nets)}
-    via = pdk.rule("V1_a", kit)
     half = STRAP_WIDTH // 2
 
     def via1(centre_x, rail_bottom):
-        middle = rail_bottom + RAIL_WIDTH // 2
-        _box(cell, "Via1", centre_x - via // 2, middle - via // 2, centre_x + via // 2, middle + via // 2)
+        rail_via(cell, centre_x, rail_bottom, kit)
 
     for head in heads:
         if head["dummy"]:
@@ -169,14 +161,14 @@ def _draw(cell, row, cells, width_nm, body, bridged, ring, kit):
             centre = (x0 + x1) // 2
             if side == "bottom":
                 rail = bottom_rail[net]
-                _box(cell, "Metal1", centre - half, rail, centre + half, y1)
+                box_nm(cell, "Metal1", centre - half, rail, centre + half, y1)
             else:
                 rail = top_rail[net]
-                _box(cell, "Metal1", centre - half, y0, centre + half, rail + RAIL_WIDTH)
+                box_nm(cell, "Metal1", centre - half, y0, centre + half, rail + RAIL_WIDTH)
             via1(centre, rail)
     for head in dummy_heads:
         x0, _, _, y1 = head["bottom"]
-        _box(cell, "Metal1", x0, bottom_rail[body], x0 + STRAP_WIDTH, y1)
+        box_nm(cell, "Metal1", x0, bottom_rail[body], x0 + STRAP_WIDTH, y1)
         via1(x0 + half, bottom_rail[body])
 
     (x0, y0), (x1, y1) = cell.bounding_box()
@@ -195,18 +187,10 @@ def _draw(cell, row, cells, width_nm, body, bridged, ring, kit):
     else:
         rail_left, rail_right = content[0] - RAIL_MARGIN, content[2] + RAIL_MARGIN
 
-    rails = {}
-    for net, rail in [*bottom_rail.items(), *top_rail.items()]:
-        box = (rail_left, rail, rail_right, rail + RAIL_WIDTH)
-        _box(cell, "Metal2", *box)
-        rails.setdefault(net, []).append(("Metal2", um_box(box)))
+    ports = list(dict.fromkeys([*bottom_nets, *top_nets]))
+    rails = draw_rails(cell, [*bottom_rail.items(), *top_rail.items()], rail_left, rail_right, ports, kit)
     for centre in side_centres:
         via1(centre, bottom_rail[body])
-
-    ports = list(dict.fromkeys([*bottom_nets, *top_nets]))
-    for net in ports:
-        _, (x0, y0, x1, y1) = rails[net][0]
-        routing.label(cell, "Metal2", net, x0, y0, x1, y1, kit=kit)
     return {"rails": rails, "rings": rings, "ports": ports}
 
 

@@ -367,12 +367,7 @@ def output_curve(corner_name, name, vgs):
     body = f"Vd d 0 0\nVg g 0 {sign * vgs:.6g}\nXM d g 0 0 {model} w={w:g}u l={l:g}u ng={ng}\n"
     control = f"dc vd 0 {sign * devices.TOP:g} {sign * devices.STEP:g}\nwrdata curve.txt i(vd)\n"
     _, table = spice.run(body, spice.corner(corner_name), control, name=f"output-{model}", outputs=("curve.txt",))
-    try:
-        data = np.loadtxt(table.splitlines(), ndmin=2)
-    except ValueError as error:
-        raise SimulationError(f"the output curve of {name} is unreadable: {error}") from None
-    if data.shape[1] != 2 or len(data) < 100:
-        raise SimulationError(f"the output curve of {name} has {data.shape} values, not 2 columns over the range")
+    data = spice.table(table, 2, f"the output curve of {name}")
     return np.abs(data[:, 0]), np.abs(data[:, 1])
 
 

@@ -64,12 +64,7 @@ def sweep(corner_name, model, w, l, ng, vds, vsb):
     control = (f"save i(vd) {terms}\ndc vg 0 {sign * TOP:g} {sign * STEP:g}\n"
                f"wrdata sweep.txt i(vd) {terms}\n")
     _, table = spice.run(body, corner, control, name=f"sweep-{model}", outputs=("sweep.txt",))
-    try:
-        data = np.loadtxt(table.splitlines(), ndmin=2)
-    except ValueError as error:
-        raise SimulationError(f"the sweep of {model} wrote an unreadable table: {error}") from None
-    if data.shape[1] != 8 or len(data) < 100:
-        raise SimulationError(f"the sweep of {model} wrote {data.shape} values, not 8 columns over the range")
+    data = spice.table(table, 8, f"the sweep of {model}")
     vgs, ids = np.abs(data[:, 0]), np.abs(data[:, 1])
     if np.any(np.diff(ids) <= 0):
         keep = np.concatenate([[True], np.diff(ids) > 0])
