@@ -76,3 +76,51 @@ def test_label_of_unrouted_net_is_refused():
     block.route(nets=["A"])
     with pytest.raises(ParameterError):
         block.label("B")
+
+
+# ----------------------------------------------------------------------------
+# Two columns
+# ----------------------------------------------------------------------------
+
+def two_columns(name):
+    block = Block(name)
+    block.stack(row(f"{name}_a", 4.0, 3.0, {"A": 0.5, "B": 1.5}))
+    block.stack(row(f"{name}_b", 6.0, 3.0, {"A": 0.5, "C": 1.5}), column="right")
+    block.stack(row(f"{name}_c", 5.0, 3.0, {"C": 0.5, "B": 1.5}), column="right")
+    return block
+
+
+def test_right_rows_stack_on_their_own_and_move_past_the_channel():
+    block = two_columns("kc_test_two")
+    assert [placed.origin for placed in block.placed] == [(-4000, 0), (0, 0), (0, 5000)]
+    block.route()
+    left, right = block.channel
+    assert left == 0 and right > max(track.x for track in block.tracks.values()) + block_module.TRACK_WIDTH // 2
+    assert [placed.origin[0] for placed in block.placed] == [-4000, right, right]
+    assert block.placed[1].reference.origin == (right / 1000, 0)
+
+
+def test_right_rails_reach_their_tracks_on_metal4_and_left_rails_on_metal2():
+    block = two_columns("kc_test_metal")
+    tracks = block.route()
+    layers = {(polygon.layer, polygon.datatype) for polygon in block.cell.polygons}
+    assert block_module.pdk.layer("Metal4") in layers
+    metal4 = [polygon.bounding_box() for polygon in block.cell.polygons
+              if (polygon.layer, polygon.datatype) == block_module.pdk.layer("Metal4")]
+    # One Metal4 run for each rail of the right rows, each starting at its net's track
+    assert len(metal4) == 4
+    starts = sorted(round(box[0][0] * 1000) + block_module.TRACK_WIDTH // 2 for box in metal4)
+    assert starts == sorted([tracks["A"].x, tracks["C"].x, tracks["C"].x, tracks["B"].x])
+
+
+def test_unknown_column_is_refused():
+    with pytest.raises(ParameterError) as error:
+        Block("kc_test_column").stack(row("kc_test_column_a", 4.0, 3.0, {"A": 0.5}), column="middle")
+    assert error.value.parameter == "column"
+
+
+def test_no_row_joins_a_routed_block():
+    block = two_columns("kc_test_late")
+    block.route()
+    with pytest.raises(ParameterError):
+        block.stack(row("kc_test_late_d", 4.0, 3.0, {"A": 0.5}))
