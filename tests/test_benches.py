@@ -4,6 +4,7 @@
 
 import math
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -15,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from kristalcells import spice  # noqa: E402
+from kristalcells import spice, stress  # noqa: E402
 
 BENCHES = ROOT / "benches" / "comparator"
 VDD     = 1.2
@@ -61,7 +62,10 @@ def run(bench, dut, tmp_path, parameters="", replace=None):
     lines = text.splitlines()
     deck = "\n".join([lines[0], f".param vdd={VDD:g}", parameters, dut, *lines[1:]]) + "\n"
     (tmp_path / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    init, environment = spice._environment()
+    shutil.copy(init, tmp_path / ".spiceinit")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600,
+                          env=environment)
     text = done.stdout + done.stderr
     allowed = [re.compile(rf"(?i)measure\s+{re.escape(name)}\s") for name in MAY_FAIL[bench]]
     checked = "\n".join(line for line in text.splitlines() if not any(pattern.search(line) for pattern in allowed))
@@ -85,7 +89,7 @@ def test_train_counts_full_swings_only(tmp_path, dut, missed):
 
 @pytest.mark.parametrize("peak, missed", [("3.2u", 0), ("2.9u", 16)])
 def test_train_counts_pulses_just_above_the_trip_and_none_just_below(tmp_path, peak, missed):
-    text = run("train", IDEAL, tmp_path, replace=(".param iref=1.7u ithr=3u peak=5.8u", f".param iref=1.7u ithr=3u peak={peak}"))
+    text = run("train", IDEAL, tmp_path, replace=(".param iref=1.7u cy=20f ithr=3u peak=5.8u", f".param iref=1.7u cy=20f ithr=3u peak={peak}"))
     assert figure(text, "missed") == missed
 
 
@@ -196,3 +200,64 @@ def test_bench_without_the_cell_fails(tmp_path):
 def test_garbled_cell_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         run("delay", PORTS + "Bt T VSS V = (((\n.ends kc_comparator\n", tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Headroom
+# ----------------------------------------------------------------------------
+
+def headroom_stand_in(gn, gp, mid=0.6, gain=15.0):
+    """Core nodes at fixed levels, and MID that moves gain times as far as Y, the wrong way."""
+    return (PORTS + f"Vgn GN VSS {gn}\nVgp GP VSS {gp}\nVnb NB VSS 0.5\n"
+            f"Bmid MID VSS V = {mid} - {gain}*v(Y)\nBt T VSS V = 0\nCo OUT VSS 1f\nRo OUT VSS 1k\n.ends kc_comparator\n")
+
+
+MODELS = ".lib cornerMOSlv.lib mos_tt"
+
+
+def test_headroom_reads_the_gain_from_y_to_mid(tmp_path):
+    text = run("headroom", headroom_stand_in(0.6, 0.6, gain=15.0), tmp_path, parameters=MODELS)
+    assert figure(text, "gain") == pytest.approx(15.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("gn, gp, worst", [(1.16, 0.6, "pb_margin"), (0.6, 0.04, "ns_margin")])
+def test_headroom_takes_the_smaller_of_the_stack_margins(tmp_path, gn, gp, worst):
+    # GN 40 mV below VDD12 leaves PB short of saturation, and GP at 40 mV does the same to NS
+    text = run("headroom", headroom_stand_in(gn, gp), tmp_path, parameters=MODELS)
+    assert figure(text, worst) < 0
+    assert figure(text, "margin_v") == pytest.approx(figure(text, worst))
+
+
+def test_headroom_of_a_mid_near_a_rail_is_the_drain_rule(tmp_path):
+    # Y sits 10 uV per uA above VSS, so MID stays at 0.2 V to within a millivolt
+    text = run("headroom", headroom_stand_in(0.6, 0.6, mid=0.2, gain=15.0), tmp_path, parameters=MODELS)
+    assert figure(text, "margin_v") == pytest.approx(0.2 - 0.25, abs=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Start-up
+# ----------------------------------------------------------------------------
+
+def startup_stand_in(expression):
+    """OUT follows an expression of time. XM holds VDD12 across its gate and source, for the post script."""
+    return (PORTS + f"Bo OUT VSS V = {expression}\nXM VSS VDD12 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1\n"
+            ".ends kc_comparator\n")
+
+
+@pytest.mark.parametrize("expression, settle", [
+    ("0", 0.0),
+    ("(time > 1u) && (time < 2.4u) ? 1.2 : 0", 0.4),
+    ("(time > 1u) ? 1.2 : 0", 2.0),
+])
+def test_startup_settling_after_iref(tmp_path, expression, settle):
+    text = run("startup", startup_stand_in(expression), tmp_path,
+               parameters=MODELS)
+    assert figure(text, "settle_us") == pytest.approx(settle, abs=0.01)
+
+
+def test_startup_raw_file_gives_the_gate_voltage_to_the_post_script(tmp_path):
+    run("startup", startup_stand_in("0"), tmp_path, parameters=MODELS)
+    deck = "* startup\nXdut y iref out vddf vdd 0 kc_comparator\n"
+    ports, found = stress.devices(startup_stand_in("0"), "kc_comparator")
+    best = stress.peaks(stress.read_raw(tmp_path / "stress.raw"), ports, found, *stress.instance(deck, "kc_comparator"))
+    assert best["vgs_max_v"].volts == pytest.approx(VDD, abs=1e-3)

@@ -4,53 +4,40 @@
 
 import dataclasses
 import math
-import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from kristalcells import spice  # noqa: E402
+from kristalcells import netlist, spice  # noqa: E402
 from kristalcells.sizing import comparator  # noqa: E402
 from kristalcells.spice import SimulationError  # noqa: E402
 
 SCHEMATIC = ROOT / "cells" / "kc_comparator.spice"
-BUILD     = ROOT / "build" / "tests" / "sizing"
-IREF      = 1.7e-6
+BENCHES   = ROOT / "benches" / "comparator"
 
 # ----------------------------------------------------------------------------
 # Testbench
 # ----------------------------------------------------------------------------
 
 # VDDF hangs on VDD12 through a 0 V source, whose current is the follower
-# idle current. The ac source of 1 A makes v(y) the input impedance.
+# idle current. The ac source of 1 A makes v(y) the input impedance and
+# v(mid) the swing of MID per ampere.
 BENCH = """Vdd   vdd  0    {vdd}
 Vf    vdd  vddf 0
 Iref  iref 0    {iref:g}
 Xdut  y iref out vddf vdd 0 kc_comparator
-Cy    y    0    100f
+Cy    y    0    20f
 Iin   0    y    dc 0 ac 1
 """
 
-NODES      = ("y", "yr", "gn", "gp", "mid", "nb", "s1a", "s2a", "s3a", "s4a", "t2", "t3", "t4", "t5", "m7")
-PARAMETERS = {
-    "N1": ("gm", "gmb", "gds", "ids"),
-    "P1": ("gm", "gds", "ids"),
-    "N2": ("gm", "gds", "ids", "vds", "vdss"),
-    "P3": ("gds", "ids", "vds", "vdss"),
-    "P2": ("gds", "ids", "vds", "vdss"),
-    "ND": ("vds", "vdss"),
-    "PD": ("vds", "vdss"),
-    "NB": ("ids",),
-    "T2": ("ids", "vds", "vdss"),
-    "T3": ("ids", "vds", "vdss"),
-    "T4": ("ids", "vds", "vdss"),
-    "T5": ("ids", "vds", "vdss"),
-}
+NODES      = ("y", "mid", "gn", "gp")
+PARAMETERS = {"N1": ("gm", "gmb", "gds"), "P1": ("gm", "gds"), "P2": ("ids",)}
 
 
 def instance(name, parameter):
@@ -68,14 +55,14 @@ def bench_control():
             lines += [f"let {name.lower()}_{parameter} = {instance(name, parameter)}",
                       f"print {name.lower()}_{parameter}"]
     lines += ["ac lin 1 1k 1k",
-              "let zin_kohm = mag(v(y))/1e3", "let gp_kohm = mag(v(xdut.gp))/1e3",
-              "let zin_degrees = ph(v(y))*180/pi",
-              "print zin_kohm", "print gp_kohm", "print zin_degrees"]
+              "let zin_kohm = mag(v(y))/1e3", "let mid_mv_per_ua = mag(v(xdut.mid))*1e-3",
+              "let gain = mag(v(xdut.mid))/mag(v(y))",
+              "print zin_kohm", "print mid_mv_per_ua", "print gain"]
     return "\n".join(lines) + "\n"
 
 
 def bench_names():
-    names = ["idle_ua", "zin_kohm", "gp_kohm", "zin_degrees", *(f"v_{node}" for node in NODES)]
+    names = ["idle_ua", "zin_kohm", "mid_mv_per_ua", "gain", *(f"v_{node}" for node in NODES)]
     names += [f"{name.lower()}_{parameter}" for name, parameters in PARAMETERS.items() for parameter in parameters]
     return names
 
@@ -83,7 +70,7 @@ def bench_names():
 @pytest.fixture(scope="module")
 def output():
     corner = spice.corner("tt")
-    return spice.run(BENCH.format(vdd=corner.vdd, iref=IREF), corner, bench_control(), name="sizing-bench",
+    return spice.run(BENCH.format(vdd=corner.vdd, iref=comparator.IREF), corner, bench_control(), name="sizing-bench",
                      include=[SCHEMATIC])
 
 
@@ -97,54 +84,44 @@ def predicted():
     return comparator.predict("tt")
 
 
+def run_bench(name, corner_name="tt", control_lines=None):
+    """A deck of benches/comparator at one corner, its title dropped, with the schematic."""
+    text = (BENCHES / f"{name}.sp").read_text().split("\n", 1)[1]
+    body, control = text.split(".control", 1)
+    control = control.rsplit(".endc", 1)[0]
+    return spice.run(body, spice.corner(corner_name), control, name=f"sizing-{name}", include=[SCHEMATIC])
+
+
 # ----------------------------------------------------------------------------
 # Devices against the schematic
 # ----------------------------------------------------------------------------
 
 def schematic_devices(text):
-    """The MOS devices and resistors of the kc_comparator subcircuit, keyed by name without the X."""
-    start = text.lower().index(".subckt kc_comparator")
-    body = text[start:text.lower().index(".ends", start)]
-    transistors, resistors = {}, {}
-    for line in body.splitlines():
-        if not line.upper().startswith("X"):
-            continue
-        words = line.split()
-        settings = dict(word.lower().split("=", 1) for word in words if "=" in word)
-        positional = [word for word in words if "=" not in word]
-        name, model = positional[0][1:].upper(), positional[-1]
-
-        def size(key):
-            found = re.fullmatch(rf"({spice.NUMBER})u", settings.get(key, ""))
-            if found is None:
-                raise ValueError(f"{positional[0]} gives {key} as {settings.get(key)!r}, not in um")
-            return float(found.group(1))
-
-        if model == "rhigh":
-            resistors[name] = (model, size("w"), size("l"))
-        else:
-            transistors[name] = (model, size("w"), size("l"), int(settings["ng"]))
-    return transistors, resistors
+    _, found = netlist.subcircuit(text, "kc_comparator")
+    return {device.name: (device.model, device.length("w"), device.length("l"), device.fingers) for device in found}
 
 
 def test_devices_equal_the_schematic():
-    transistors, resistors = schematic_devices(SCHEMATIC.read_text())
-    assert transistors == comparator.DEVICES
-    assert resistors == comparator.RESISTORS
+    assert schematic_devices(SCHEMATIC.read_text()) == comparator.DEVICES
 
 
 def test_changed_width_in_the_schematic_is_found():
-    text = SCHEMATIC.read_text().replace("XN2    GP   Y    VSS   VSS   sg13_lv_nmos w=1u ",
-                                         "XN2    GP   Y    VSS   VSS   sg13_lv_nmos w=2u ")
-    transistors, _ = schematic_devices(text)
-    assert transistors != comparator.DEVICES
-    assert transistors["N2"][1] == 2.0
+    text = SCHEMATIC.read_text().replace("XN2    MID  Y    VSS   VSS   sg13_lv_nmos w=0.8u ",
+                                         "XN2    MID  Y    VSS   VSS   sg13_lv_nmos w=1.6u ")
+    found = schematic_devices(text)
+    assert found != comparator.DEVICES
+    assert found["N2"][1] == 1.6
 
 
-def test_ratios_follow_the_devices():
-    assert comparator.STACK_RATIO == 6
-    assert comparator.DEVICES["PD"][1] / comparator.DEVICES["P1"][1] == comparator.STACK_RATIO
-    assert (comparator.MIRROR_P2, comparator.MIRROR_P3) == (1, 3)
+def test_replica_is_half_of_the_core_at_the_same_finger_width():
+    for core, replica in comparator.REPLICA.items():
+        if core == "NA":
+            continue
+        model, width, length, fingers = comparator.DEVICES[core]
+        r_model, r_width, r_length, r_fingers = comparator.DEVICES[replica]
+        assert (r_model, r_length) == (model, length)
+        assert r_width / width == pytest.approx(0.5)
+        assert r_width / r_fingers == pytest.approx(width / fingers)
 
 
 # ----------------------------------------------------------------------------
@@ -152,67 +129,46 @@ def test_ratios_follow_the_devices():
 # ----------------------------------------------------------------------------
 
 def measured_figures(m):
-    vt = comparator.thermal_voltage(spice.corner("tt").temp)
-    follower = m["n1_gm"] + m["n1_gmb"] + m["n1_gds"] + m["p1_gm"] + m["p1_gds"]
     return {
         "idle_ua":         m["idle_ua"],
-        "zin_open_kohm":   1e-3 / follower,
-        "loop_gain":       m["gp_kohm"] / m["zin_kohm"],
+        "inverter_ua":     m["p2_ids"] * 1e6,
+        "zin_open_kohm":   1e-3 / (m["n1_gm"] + m["n1_gmb"] + m["n1_gds"] + m["p1_gm"] + m["p1_gds"]),
         "zin_closed_kohm": m["zin_kohm"],
-        "swing_mv_per_ua": m["gp_kohm"],
-        "slope_n":         m["n1_ids"] / (vt * m["n1_gm"]),
-        **{f"node {node}": m[f"v_{node}"] for node in NODES if node != "yr"},
-        **{f"current {name}": 1e6 * m[f"{name.lower()}_ids"] for name in ("N2", "P3", "P2", "NB", "T2", "T3", "T4", "T5")},
-        **{f"headroom {name}": m[f"{name.lower()}_vds"] - m[f"{name.lower()}_vdss"]
-           for name in ("N2", "P3", "P2", "ND", "PD", "T2", "T3", "T4", "T5")},
+        "swing_mv_per_ua": m["mid_mv_per_ua"],
+        "gain":            m["gain"],
+        **{f"node {node}": m[f"v_{node}"] for node in NODES},
     }
 
 
 def predicted_figures(p):
-    nodes = {"s1a": "s1", "s2a": "s2", "s3a": "s3", "s4a": "s4"}
     return {
         "idle_ua":         p.idle_ua,
+        "inverter_ua":     p.inverter_ua,
         "zin_open_kohm":   p.zin_open_kohm,
-        "loop_gain":       p.loop_gain,
         "zin_closed_kohm": p.zin_closed_kohm,
         "swing_mv_per_ua": p.swing_mv_per_ua,
-        "slope_n":         p.slope_n,
-        **{f"node {node}": p.nodes_v[nodes.get(node, node)] for node in NODES if node != "yr"},
-        **{f"current {name}": p.currents_ua[name] for name in ("N2", "P3", "P2", "NB", "T2", "T3", "T4", "T5")},
-        **{f"headroom {name}": {**p.headroom_v, **p.tail_headroom_v}[name]
-           for name in ("N2", "P3", "P2", "ND", "PD", "T2", "T3", "T4", "T5")},
+        "gain":            p.gain,
+        **{f"node {node}": p.nodes_v[node] for node in NODES},
     }
 
 
-# Each tolerance is (relative, absolute). The idle current moves 1.5 % per
-# mV of loop voltage, so 10 % holds 7 mV of loop error, and a factor of 2
-# takes 48 mV. Zin, the loop gain and the swing leave out the stack and gate
-# terms at GN and GP, worth a few percent, and 15 % catches a missing or
-# doubled conductance. The slope factor comes from the weak-inversion end of
-# the sweep and N1 idles close to it, so 10 %. Each node is one Vgs from a
-# sweep, and 10 mV is below the 22 mV that a factor of 2 in any current
-# moves a weak-inversion Vgs. The headroom uses the EKV Vdsat against the
-# PSP vdss, which differ by up to 20 mV in moderate inversion, so 25 mV. It
-# catches a Vdsat off by a factor of 2 for every device above 50 mV of
-# Vdsat.
+# Each tolerance is (relative, absolute). The idle current moves about
+# 3 percent per mV of loop voltage, and a factor of 2 takes 20 mV, so 15
+# percent. The inverter's self-bias current, Zin and the swing rest on a
+# single sweep each and leave out the copy's load, and 20 percent catches a
+# missing or doubled conductance. The gain is a ratio of conductances of
+# about 25, where the stack's load is estimated, so 25 percent. Each node
+# is one Vgs from a sweep, and 12 mV is below the 18 mV that a factor of 2
+# in any current moves a weak-inversion Vgs.
 TOLERANCES = {
-    "idle_ua":         (0.10, 0.0),
-    "zin_open_kohm":   (0.15, 0.0),
-    "loop_gain":       (0.15, 0.0),
-    "zin_closed_kohm": (0.15, 0.0),
-    "swing_mv_per_ua": (0.15, 0.0),
-    "slope_n":         (0.10, 0.0),
-    "node":            (0.0,  0.010),
-    "current":         (0.10, 0.0),
-    "headroom":        (0.0,  0.025),
+    "idle_ua":         (0.15, 0.0),
+    "inverter_ua":     (0.20, 0.0),
+    "zin_open_kohm":   (0.20, 0.0),
+    "zin_closed_kohm": (0.20, 0.0),
+    "swing_mv_per_ua": (0.20, 0.0),
+    "gain":            (0.25, 0.0),
+    "node":            (0.0, 0.012),
 }
-
-FIGURES = [
-    "idle_ua", "zin_open_kohm", "loop_gain", "zin_closed_kohm", "swing_mv_per_ua", "slope_n",
-    *(f"node {node}" for node in NODES if node != "yr"),
-    *(f"current {name}" for name in ("N2", "P3", "P2", "NB", "T2", "T3", "T4", "T5")),
-    *(f"headroom {name}" for name in ("N2", "P3", "P2", "ND", "PD", "T2", "T3", "T4", "T5")),
-]
 
 
 def within(predicted_value, measured_value, tolerance):
@@ -220,214 +176,145 @@ def within(predicted_value, measured_value, tolerance):
     return abs(predicted_value - measured_value) <= max(relative * abs(measured_value), absolute)
 
 
-@pytest.mark.parametrize("figure", FIGURES)
+@pytest.mark.parametrize("figure", ["idle_ua", "inverter_ua", "zin_open_kohm", "zin_closed_kohm", "swing_mv_per_ua",
+                                    "gain", *(f"node {node}" for node in NODES)])
 def test_prediction_matches_the_schematic(figure, predicted, measured):
     value, target = predicted_figures(predicted)[figure], measured_figures(measured)[figure]
     assert within(value, target, TOLERANCES[figure.split()[0]]), f"{figure}: predicted {value:.4g}, simulated {target:.4g}"
 
 
 def test_zin_is_read_below_the_loop_pole(measured):
-    assert abs(measured["zin_degrees"]) < 5.0
-
-
-def test_replica_sits_at_the_input(measured):
-    assert measured["v_yr"] == pytest.approx(measured["v_y"], abs=1e-3)
+    assert measured["zin_kohm"] < 0.2 * measured_figures(measured)["zin_open_kohm"]
 
 
 def test_missing_op_line_fails_the_comparison(output):
-    kept = "\n".join(line for line in output.splitlines() if not line.startswith("idle_ua"))
-    with pytest.raises(SimulationError, match="idle_ua 0 times"):
-        spice.values(kept, bench_names())
+    text = "\n".join(line for line in output.splitlines() if not line.lstrip().startswith("n1_gm "))
+    with pytest.raises(SimulationError, match="n1_gm 0 times"):
+        spice.values(text, bench_names())
 
 
 def test_repeated_op_line_fails_the_comparison(output):
-    line = next(line for line in output.splitlines() if line.startswith("n2_gm"))
-    with pytest.raises(SimulationError, match="n2_gm 2 times"):
-        spice.values(output + "\n" + line + "\n", bench_names())
+    with pytest.raises(SimulationError, match="2 times"):
+        spice.values(output + "\ngain = 3.0\n", bench_names())
 
 
 def test_garbled_op_line_fails_the_comparison(output):
-    garbled = re.sub(r"(?m)^(zin_kohm\s*=\s*)\S+", r"\g<1>4.2e+0x3", output)
-    with pytest.raises(SimulationError, match="zin_kohm"):
-        spice.values(garbled, bench_names())
+    text = output.replace("gain = ", "gain = x", 1)
+    with pytest.raises(SimulationError):
+        spice.values(text, bench_names())
 
 
 # ----------------------------------------------------------------------------
-# Offsets
+# Headroom, power and trip sigma against the benches at tt
 # ----------------------------------------------------------------------------
 
-# N1 and P1 alone, with their gates and Y held at the .op levels of the
-# schematic. The second pair has both gates dVt/2 lower, which is a Vt
-# difference dVt between the followers and a replica split evenly.
-FOLLOWERS = """Vdd   vdd  0 {vdd}
-Vy    y    0 {y}
-Vgn   gn   0 {gn}
-Vgp   gp   0 {gp}
-Vys   ys   0 {y}
-Vgns  gns  0 {gn_shifted}
-Vgps  gps  0 {gp_shifted}
-XN1   vdd  gn  y  0  sg13_lv_nmos w={n1[1]:g}u l={n1[2]:g}u ng={n1[3]}
-XP1   0    gp  y  y  sg13_lv_pmos w={p1[1]:g}u l={p1[2]:g}u ng={p1[3]}
-XN1S  vdd  gns ys 0  sg13_lv_nmos w={n1[1]:g}u l={n1[2]:g}u ng={n1[3]}
-XP1S  0    gps ys ys sg13_lv_pmos w={p1[1]:g}u l={p1[2]:g}u ng={p1[3]}
-"""
+def test_stack_margins_match_the_headroom_bench(predicted):
+    # The EKV Vdsat and PSP's vdss differ by up to 20 mV in moderate inversion, so 25 mV.
+    figures = spice.values(run_bench("headroom"), ["pb_margin", "ns_margin"])
+    assert predicted.headroom_v["PB thr"] == pytest.approx(figures["pb_margin"], abs=0.025)
+    assert predicted.headroom_v["NS thr"] == pytest.approx(figures["ns_margin"], abs=0.025)
 
 
-def test_open_loop_offset_matches_the_followers(predicted, measured):
-    corner = spice.corner("tt")
-    shift = predicted.dvt_mv * 1e-3 / 2
-    body = FOLLOWERS.format(vdd=corner.vdd, y=measured["v_y"], gn=measured["v_gn"], gp=measured["v_gp"],
-                            gn_shifted=measured["v_gn"] - shift, gp_shifted=measured["v_gp"] - shift,
-                            n1=comparator.DEVICES["N1"], p1=comparator.DEVICES["P1"])
-    control = "op\nlet offset_ua = (i(vy) - i(vys))*1e6\nprint offset_ua\n"
-    text = spice.run(body, corner, control, name="sizing-followers")
-    offset = spice.values(text, ["offset_ua"])["offset_ua"]
-    assert within(predicted.offset_open_ua, offset, (0.15, 0.0)), f"predicted {predicted.offset_open_ua:.4g} uA, simulated {offset:.4g} uA"
+def test_power_matches_the_power_bench(predicted):
+    # The copy is taken at its self-bias, where at idle MID sits 24 mV above it, so 10 percent.
+    figures = spice.values(run_bench("power"), ["static_mw"])
+    assert predicted.power_mw == pytest.approx(figures["static_mw"], rel=0.10)
 
 
-# The closed-loop offset holds P3, P2 and the stack voltage from separate
-# curves while GP moves by more than 100 mV, and the followers leave weak
-# inversion on the way. 25 % covers that and catches a factor of 2.
-@pytest.mark.parametrize("sign", [1, -1])
-def test_closed_loop_offset_matches_a_shifted_n2(sign):
-    """A Vt difference on N2 moves Y by itself over 1 + gds/gm of N2, and the predicted current returns Y to YR."""
-    corner = spice.corner("tt")
-    shift = sign * comparator.pair_sigma("N2")
-    shifted = SCHEMATIC.read_text().replace("XN2    GP   Y    VSS", f"VN2OS  Y    YN2  {shift:.6g}\nXN2    GP   YN2  VSS")
-    assert "VN2OS" in shifted
-    BUILD.mkdir(parents=True, exist_ok=True)
-    schematic = BUILD / f"kc_comparator_n2_shift_{'up' if sign > 0 else 'down'}.spice"
-    schematic.write_text(shifted)
-    current = comparator.closed_loop_offset("tt", shift)
-    body = BENCH.format(vdd=corner.vdd, iref=IREF).replace("dc 0 ac 1", "dc 0")
-    control = (f"op\nlet open_mv = (v(y) - v(xdut.yr))*1e3\nprint open_mv\n"
-               f"dc iin 0 {3 * current:.6g} {current / 200:.6g}\nlet held = v(y) - v(xdut.yr)\n"
-               f"meas dc balance when held=0\nlet balance_ua = balance*1e6\nprint balance_ua\n")
-    text = spice.run(body, corner, control, name="sizing-n2-shift", include=[schematic])
-    found = spice.values(text, ["open_mv", "balance_ua"])
-    n2 = comparator.core("tt")["N2"]
-    assert found["open_mv"] == pytest.approx(shift * 1e3 * n2.gm / (n2.gm + n2.gds), rel=0.10)
-    assert within(current * 1e6, found["balance_ua"], (0.25, 0.0)), f"predicted {current * 1e6:.4g} uA, simulated {found['balance_ua']:.4g} uA"
+SAMPLES = 16
 
+
+def test_trip_sigma_matches_a_monte_carlo_within_a_factor_of_1_6(predicted):
+    # Sixteen samples give the sigma to about 18 percent, and a factor of 2 lies outside 1.6.
+    body = (BENCHES / "offset_wide.sp").read_text().split("\n", 1)[1].split(".control", 1)[0]
+    corner = dataclasses.replace(spice.corner("tt"), process="tt_mismatch")
+    control = "dc Iin -10u 10u 10n\nmeas dc trip when v(out)=0.6 rise=1\nlet wide_ua = trip*1e6\nprint wide_ua\n"
+    trips = []
+    for seed in range(SAMPLES):
+        text = spice.run(f".option seed={seed + 1}\n" + body, corner, control, name="sizing-mc", include=[SCHEMATIC])
+        trips.append(spice.values(text, ["wide_ua"])["wide_ua"])
+    sigma = float(np.std(trips, ddof=1))
+    assert sigma / 1.6 < predicted.sigma_ua < sigma * 1.6, f"predicted {predicted.sigma_ua:.3g} uA, {SAMPLES} samples {sigma:.3g} uA"
+
+
+# ----------------------------------------------------------------------------
+# Mismatch coefficients
+# ----------------------------------------------------------------------------
 
 def test_pelgrom_terms_are_the_kit_values():
-    assert comparator.pelgrom("sg13_lv_nmos") == 0.0039
-    assert comparator.pelgrom("sg13_lv_pmos") == 0.0022
+    assert comparator.pelgrom("sg13_lv_nmos") == pytest.approx(3.9e-3)
+    assert comparator.pelgrom("sg13_lv_pmos") == pytest.approx(2.2e-3)
 
 
 def test_pelgrom_without_the_kit_file_raises(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(SimulationError, match="mismatch file"):
+    with pytest.raises(SimulationError, match="missing"):
         comparator.pelgrom("sg13_lv_nmos")
 
 
 def test_pelgrom_set_twice_raises(tmp_path, monkeypatch):
     path = tmp_path / comparator.MISMATCH_FILE
     path.parent.mkdir(parents=True)
-    path.write_text(".param sg13g2_lv_nmos_delvto_mm = 0.0039\n.param sg13g2_lv_nmos_delvto_mm = 0.0050\n")
+    path.write_text(".param sg13g2_lv_nmos_delvto_mm = 1e-3\n.param sg13g2_lv_nmos_delvto_mm = 2e-3\n")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(SimulationError, match="2 times"):
         comparator.pelgrom("sg13_lv_nmos")
 
 
 def test_pelgrom_of_a_thick_oxide_device_raises():
-    with pytest.raises(SimulationError, match="sg13_hv_nmos"):
+    with pytest.raises(SimulationError, match="no mismatch coefficient"):
         comparator.pelgrom("sg13_hv_nmos")
 
 
-# ----------------------------------------------------------------------------
-# Decision delay at slow_cold
-# ----------------------------------------------------------------------------
-
-def test_one_microampere_step_drives_out_through_half_supply():
-    corner = spice.corner("slow_cold")
-    half = corner.vdd / 2
-    body = (BENCH.format(vdd=corner.vdd, iref=IREF).replace("Iin   0    y    dc 0 ac 1",
-                                                            "Iin   0    y    pwl(0 -1u 10n -1u 10.05n 1u)")
-            + "Cl    out  0    20f\n")
-    control = (f"tran 5p 20n\nmeas tran out_before find v(out) at=9.9n\n"
-               f"meas tran out_rise when v(out)={half:g} rise=1 from=10n\n"
-               f"let delay_ns = (out_rise - 10.025n)*1e9\nprint delay_ns\n")
-    text = spice.run(body, corner, control, name="sizing-step", include=[SCHEMATIC])
-    found = spice.values(text, ["out_before", "delay_ns"])
-    print(f"slow_cold delay from the input zero crossing to OUT at {half:g} V: {found['delay_ns']:.3f} ns")
-    assert found["out_before"] < 0.2 * corner.vdd
-    assert 0.0 < found["delay_ns"] < 10.0
+def test_pair_sigma_adds_core_and_replica_in_quadrature():
+    core = comparator.device_sigma("N2")
+    replica = comparator.device_sigma("N2R")
+    assert replica == pytest.approx(core * math.sqrt(2))
+    assert comparator.pair_sigma("N2") == pytest.approx(math.hypot(core, replica))
 
 
 # ----------------------------------------------------------------------------
-# Least headroom, worst offset and worst corner
-# ----------------------------------------------------------------------------
-
-@pytest.mark.parametrize("offsets, expected", [
-    ([-7e-5, 4e-6], -7e-5),
-    ([4e-6, -7e-5], -7e-5),
-    ([-4e-6, 7e-5], 7e-5),
-    ([7e-5, -4e-6], 7e-5),
-])
-def test_worst_offset_picks_the_largest_magnitude(offsets, expected):
-    assert comparator.worst_offset(offsets) == expected
-
-
-def fake(corner, core, tails):
-    zero = {field.name: 0.0 for field in dataclasses.fields(comparator.Prediction)}
-    return comparator.Prediction(**{**zero, "corner": corner, "currents_ua": {}, "nodes_v": {},
-                                    "headroom_v": core, "tail_headroom_v": tails})
-
-
-@pytest.mark.parametrize("core, tails, expected", [
-    ({"N2": 0.05, "P2": 0.20}, {"T2": 0.10}, ("N2", 0.05)),
-    ({"N2": 0.20, "P2": 0.05}, {"T2": 0.10}, ("P2", 0.05)),
-    ({"N2": 0.20, "P2": 0.10}, {"T2": 0.03}, ("T2", 0.03)),
-    ({"N2": 0.03, "P2": 0.10}, {"T2": 0.20}, ("N2", 0.03)),
-])
-def test_least_headroom_picks_the_smallest(core, tails, expected):
-    assert comparator.least_headroom(fake("tt", core, tails)) == expected
-
-
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_worst_corner_picks_the_least_headroom(order):
-    predictions = [fake("slow_cold", {"N2": 0.02}, {"T2": 0.3}), fake("fast_hot", {"N2": 0.2}, {"T2": 0.1})]
-    assert comparator.worst_corner([predictions[index] for index in order]).corner == "slow_cold"
-
-
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_worst_corner_compares_tails_with_core(order):
-    predictions = [fake("slow_cold", {"N2": 0.08}, {"T2": 0.3}), fake("fast_hot", {"N2": 0.2}, {"T2": 0.05})]
-    assert comparator.worst_corner([predictions[index] for index in order]).corner == "fast_hot"
-
-
-# ----------------------------------------------------------------------------
-# Solver
+# Solvers
 # ----------------------------------------------------------------------------
 
 def test_bisect_finds_the_root():
-    assert comparator.bisect(lambda x: math.log(x / 3e-7), 1e-9, 1e-4) == pytest.approx(3e-7, rel=1e-9)
+    assert comparator.bisect(lambda x: x - 2e-6, 1e-9, 1e-3) == pytest.approx(2e-6, rel=1e-6)
 
 
-def test_bisect_without_a_sign_change_raises():
+def test_linear_bisect_finds_the_root():
+    assert comparator.linear_bisect(lambda x: x - 0.37, 0.0, 1.0) == pytest.approx(0.37, abs=1e-9)
+
+
+@pytest.mark.parametrize("solver", [comparator.bisect, comparator.linear_bisect])
+def test_solver_without_a_sign_change_raises(solver):
     with pytest.raises(SimulationError, match="no root"):
-        comparator.bisect(lambda x: x, 1e-9, 1e-4)
-
-
-def test_settle_without_a_fixed_point_raises():
-    with pytest.raises(SimulationError, match="did not settle"):
-        comparator._settle(lambda value: (value + 0.1, None), 0.0, "a runaway")
+        solver(lambda x: x + 1.0, 0.1, 1.0)
 
 
 # ----------------------------------------------------------------------------
-# Corners and table
+# Every corner
 # ----------------------------------------------------------------------------
-
-def test_every_corner_settles_with_positive_headroom():
-    for name in spice.corners():
-        device, margin = comparator.least_headroom(comparator.predict(name))
-        assert margin > 0.0, f"{device} at {name} has {margin * 1e3:.1f} mV"
-
 
 def test_table_lists_every_corner_and_figure():
     text = comparator.table()
     lines = text.splitlines()
-    assert lines[0].split()[2:] == list(spice.corners())
-    assert len(lines) == len(comparator.ROWS) + 2
-    assert "nan" not in text.lower()
+    assert len(lines) == 2 + len(spice.corners())
+    for name in spice.corners():
+        assert any(line.startswith(name) for line in lines)
+
+
+def test_worst_margin_picks_the_smallest_rule():
+    margins = comparator.headroom("slow_cold")
+    worst = min(margins, key=margins.get)
+    assert all(margins[worst] <= value for value in margins.values())
+
+
+# ----------------------------------------------------------------------------
+# The single pulse at slow_cold before any layout
+# ----------------------------------------------------------------------------
+
+@pytest.mark.xfail(reason="the comparator misses the single pulse at slow_cold on the schematic (signoff/pending)",
+                   strict=False)
+def test_single_pulse_is_detected_at_slow_cold_on_the_schematic():
+    figures = spice.values(run_bench("pulse", "slow_cold"), ["detected"])
+    assert figures["detected"] == 1

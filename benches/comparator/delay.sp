@@ -6,7 +6,7 @@
 * Each delay is timed from the input crossing zero, the trip, to OUT crossing
 * VDD12/2.
 
-.param iref=1.7u overdrive=1u cy=100f cload=20f
+.param iref=1.7u overdrive=1u cy=20f cload=20f
 
 Vdd   vdd  0 {vdd}
 Vf    vddf 0 {vdd}

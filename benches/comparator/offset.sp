@@ -3,13 +3,13 @@
 * offset.sp  Input current where OUT rises through VDD12/2
 * ============================================================================
 
-.param iref=1.7u
+.param iref=1.7u cy=20f
 
 Vdd   vdd  0 {vdd}
 Vf    vddf 0 {vdd}
 Iref  iref 0 {iref}
 Xdut  y iref out vddf vdd 0 kc_comparator
-Cy    y    0 100f
+Cy    y    0 {cy}
 Cl    out  0 20f
 Iin   0 y dc 0
 

@@ -5,13 +5,13 @@
 * A sample whose OUT never rises in the range reads as a trip of 99 uA, so
 * that it counts in the statistics instead of voiding the run.
 
-.param iref=1.7u
+.param iref=1.7u cy=20f
 
 Vdd   vdd  0 {vdd}
 Vf    vddf 0 {vdd}
 Iref  iref 0 {iref}
 Xdut  y iref out vddf vdd 0 kc_comparator
-Cy    y    0 100f
+Cy    y    0 {cy}
 Cl    out  0 20f
 Iin   0 y dc 0
 

@@ -7,7 +7,7 @@
 * above the trip. The delay runs from the input crossing the trip to OUT
 * crossing VDD12/2, and the charge is the part of the pulse above the trip.
 
-.param iref=1.7u ithr=3u peak=5.8u fwhm=300p tpeak=10n
+.param iref=1.7u cy=20f ithr=3u peak=5.8u fwhm=300p tpeak=10n
 .param sigma={fwhm/2.3548}
 .param tcross={tpeak - sigma*sqrt(2*ln(peak/ithr))}
 .csparam tcross={tcross}
@@ -16,7 +16,7 @@ Vdd   vdd  0 {vdd}
 Vf    vddf 0 {vdd}
 Iref  iref 0 {iref}
 Xdut  y iref out vddf vdd 0 kc_comparator
-Cy    y    0 100f
+Cy    y    0 {cy}
 Cl    out  0 20f
 
 * Input current less the threshold, in volts for amperes

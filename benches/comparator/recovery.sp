@@ -9,7 +9,7 @@
 * 2 ns of its peak after it has fallen below 0.2 VDD12 since the pulse before
 * (second review, case 3).
 
-.param iref=1.7u ithr=3.5u big=72.5u small=7.25u fwhm=300p period=2n
+.param iref=1.7u cy=20f ithr=3.5u big=72.5u small=7.25u fwhm=300p period=2n
 .param sigma={fwhm/2.3548} t1=5n
 .csparam t1={t1}
 .csparam period={period}
@@ -18,7 +18,7 @@ Vdd   vdd  0 {vdd}
 Vf    vddf 0 {vdd}
 Iref  iref 0 {iref}
 Xdut  y iref out vddf vdd 0 kc_comparator
-Cy    y    0 100f
+Cy    y    0 {cy}
 Cl    out  0 20f
 
 * Pulse train

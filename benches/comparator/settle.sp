@@ -6,13 +6,13 @@
 * OUT must rise once and fall once. Every further crossing of VDD12/2 up to
 * 60 ns is an extra edge (design review, finding RC-2).
 
-.param iref=1.7u overdrive=1u
+.param iref=1.7u cy=20f overdrive=1u
 
 Vdd   vdd  0 {vdd}
 Vf    vddf 0 {vdd}
 Iref  iref 0 {iref}
 Xdut  y iref out vddf vdd 0 kc_comparator
-Cy    y    0 100f
+Cy    y    0 {cy}
 Cl    out  0 20f
 Iin   0 y pwl(0 {-overdrive} 5n {-overdrive} 5.02n {overdrive} 35n {overdrive} 35.02n {-overdrive})
 

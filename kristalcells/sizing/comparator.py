@@ -9,8 +9,6 @@ import os
 import re
 from pathlib import Path
 
-import numpy as np
-
 from .. import spice
 from ..spice import SimulationError
 from . import devices
@@ -25,117 +23,80 @@ CHARGE    = 1.602176634e-19
 # Each device as (model, total width um, length um, fingers). The schematic
 # cells/kc_comparator.spice holds the same values, which a test compares.
 DEVICES = {
-    "MR":  ("sg13_lv_pmos", 1.0,  0.5,  2),
-    "P2":  ("sg13_lv_pmos", 1.0,  0.5,  2),
-    "P3":  ("sg13_lv_pmos", 3.0,  0.5,  6),
-    "ND":  ("sg13_lv_nmos", 48.0, 0.5,  12),
-    "PD":  ("sg13_lv_pmos", 24.0, 0.5,  6),
-    "N2":  ("sg13_lv_nmos", 1.0,  0.13, 1),
-    "N1":  ("sg13_lv_nmos", 8.0,  0.5,  2),
-    "P1":  ("sg13_lv_pmos", 4.0,  0.5,  1),
-    "P2R": ("sg13_lv_pmos", 1.0,  0.5,  2),
-    "P3R": ("sg13_lv_pmos", 3.0,  0.5,  6),
-    "NDR": ("sg13_lv_nmos", 48.0, 0.5,  12),
-    "PDR": ("sg13_lv_pmos", 24.0, 0.5,  6),
-    "N2R": ("sg13_lv_nmos", 1.0,  0.13, 1),
-    "N1R": ("sg13_lv_nmos", 8.0,  0.5,  2),
-    "P1R": ("sg13_lv_pmos", 4.0,  0.5,  1),
-    "NB":  ("sg13_lv_nmos", 1.0,  0.5,  2),
-    "N3":  ("sg13_lv_nmos", 0.8,  0.13, 1),
-    "N3R": ("sg13_lv_nmos", 0.8,  0.13, 1),
-    "N4A": ("sg13_lv_nmos", 0.6,  0.13, 1),
-    "N4B": ("sg13_lv_nmos", 0.6,  0.13, 1),
-    "T2":  ("sg13_lv_nmos", 4.0,  0.5,  8),
-    "N5A": ("sg13_lv_nmos", 2.0,  0.13, 2),
-    "N5B": ("sg13_lv_nmos", 2.0,  0.13, 2),
-    "T3":  ("sg13_lv_nmos", 4.0,  0.5,  8),
-    "N6A": ("sg13_lv_nmos", 1.3,  0.13, 1),
-    "N6B": ("sg13_lv_nmos", 1.3,  0.13, 1),
-    "T4":  ("sg13_lv_nmos", 4.0,  0.5,  8),
-    "N7A": ("sg13_lv_nmos", 0.5,  0.13, 1),
-    "N7B": ("sg13_lv_nmos", 0.5,  0.13, 1),
-    "T5":  ("sg13_lv_nmos", 4.0,  0.5,  8),
-    "P7D": ("sg13_lv_pmos", 1.3,  0.3,  1),
-    "P7":  ("sg13_lv_pmos", 1.3,  0.3,  1),
-    "I1P": ("sg13_lv_pmos", 0.8,  0.13, 1),
-    "I1N": ("sg13_lv_nmos", 0.4,  0.13, 1),
-    "I2P": ("sg13_lv_pmos", 2.1,  0.13, 2),
-    "I2N": ("sg13_lv_nmos", 1.05, 0.13, 1),
+    "MR":   ("sg13_lv_pmos", 2.0,  0.5,  2),
+    "MP":   ("sg13_lv_pmos", 2.0,  0.5,  2),
+    "MN":   ("sg13_lv_nmos", 2.0,  0.5,  2),
+    "PB":   ("sg13_lv_pmos", 2.0,  0.5,  2),
+    "NS":   ("sg13_lv_nmos", 2.0,  0.5,  2),
+    "ND":   ("sg13_lv_nmos", 5.0,  0.26, 2),
+    "PD":   ("sg13_lv_pmos", 10.0, 0.26, 4),
+    "N1":   ("sg13_lv_nmos", 5.0,  0.26, 2),
+    "P1":   ("sg13_lv_pmos", 10.0, 0.26, 4),
+    "P2":   ("sg13_lv_pmos", 1.6,  0.26, 4),
+    "N2":   ("sg13_lv_nmos", 0.8,  0.26, 2),
+    "P3":   ("sg13_lv_pmos", 1.6,  0.26, 4),
+    "N3":   ("sg13_lv_nmos", 0.8,  0.26, 2),
+    "PBR":  ("sg13_lv_pmos", 1.0,  0.5,  1),
+    "NSR":  ("sg13_lv_nmos", 1.0,  0.5,  1),
+    "NDR":  ("sg13_lv_nmos", 2.5,  0.26, 1),
+    "PDR":  ("sg13_lv_pmos", 5.0,  0.26, 2),
+    "N1R":  ("sg13_lv_nmos", 2.5,  0.26, 1),
+    "P1R":  ("sg13_lv_pmos", 5.0,  0.26, 2),
+    "P2R":  ("sg13_lv_pmos", 0.8,  0.26, 2),
+    "N2R":  ("sg13_lv_nmos", 0.4,  0.26, 1),
+    "P3R":  ("sg13_lv_pmos", 0.8,  0.26, 2),
+    "N3R":  ("sg13_lv_nmos", 0.4,  0.26, 1),
+    "NA":   ("sg13_lv_nmos", 1.0,  0.26, 1),
+    "NAR":  ("sg13_lv_nmos", 1.0,  0.26, 1),
+    "TL":   ("sg13_lv_nmos", 16.0, 0.5,  16),
+    "PL":   ("sg13_lv_pmos", 2.0,  0.26, 4),
+    "PM":   ("sg13_lv_pmos", 2.0,  0.26, 4),
+    "PC":   ("sg13_lv_pmos", 1.0,  0.26, 2),
+    "NC":   ("sg13_lv_nmos", 4.0,  0.5,  4),
+    "I1P":  ("sg13_lv_pmos", 1.0,  0.13, 2),
+    "I1N":  ("sg13_lv_nmos", 0.5,  0.13, 1),
+    "I2P":  ("sg13_lv_pmos", 4.0,  0.13, 2),
+    "I2N":  ("sg13_lv_nmos", 2.0,  0.13, 2),
+    "UA":   ("sg13_lv_nmos", 1.5,  0.26, 6),
+    "UB":   ("sg13_lv_nmos", 0.25, 0.26, 1),
+    "TU":   ("sg13_lv_nmos", 4.0,  0.5,  4),
+    "UL":   ("sg13_lv_pmos", 0.5,  0.26, 1),
+    "UM":   ("sg13_lv_pmos", 0.5,  0.26, 1),
+    "UP":   ("sg13_lv_pmos", 1.0,  0.13, 1),
 }
 
-# Each resistor as (model, width um, length um)
-RESISTORS = {
-    "RB1": ("rhigh", 0.5, 12.5),
-    "RB2": ("rhigh", 0.5, 12.5),
-    "RB3": ("rhigh", 0.5, 12.5),
-    "RB4": ("rhigh", 0.5, 12.5),
-    "RB5": ("rhigh", 0.5, 12.5),
-    "RB6": ("rhigh", 0.5, 12.5),
-    "R1A": ("rhigh", 0.5, 9.5),
-    "R1B": ("rhigh", 0.5, 9.5),
-    "R2A": ("rhigh", 0.5, 7.5),
-    "R2B": ("rhigh", 0.5, 7.5),
-    "R3A": ("rhigh", 0.5, 10.2),
-    "R3B": ("rhigh", 0.5, 10.2),
-    "R4A": ("rhigh", 0.5, 12.5),
-    "R4B": ("rhigh", 0.5, 12.5),
-    "RD1": ("rhigh", 0.5, 8.35),
-    "RD2": ("rhigh", 0.5, 8.35),
-    "RD3": ("rhigh", 0.5, 8.35),
-    "RD4": ("rhigh", 0.5, 8.35),
-    "RD5": ("rhigh", 0.5, 8.35),
-    "RD6": ("rhigh", 0.5, 8.35),
-}
+# Reference current into IREF, and the pairs of core and replica devices
+# whose mismatch moves the trip
+IREF      = 1.7e-6
+THRESHOLD = 3.5e-6
+REPLICA   = {"P2": "P2R", "N2": "N2R", "P3": "P3R", "N3": "N3R", "N1": "N1R", "ND": "NDR", "P1": "P1R",
+             "PD": "PDR", "NA": "NAR"}
 
-# Reference current into IREF, the stack ratio ND/N1 = PD/P1, and the
-# mirror multiples of P2 and P3 against the IREF diode MR.
-IREF        = 1.7e-6
-STACK_RATIO = DEVICES["ND"][1] / DEVICES["N1"][1]
-MIRROR_P2   = DEVICES["P2"][1] / DEVICES["MR"][1]
-MIRROR_P3   = DEVICES["P3"][1] / DEVICES["MR"][1]
-
-# Decision chain stages as (pair device, tail device, load resistor)
-STAGES = {
-    "2": ("N4A", "T2", "R2A"),
-    "3": ("N5A", "T3", "R3A"),
-    "4": ("N6A", "T4", "R4A"),
-    "5": ("N7A", "T5", None),
-}
+# The headroom rules of the architecture, section 2.5
+DRAIN_RULE      = 0.25
+SATURATION_RULE = 0.05
+GAIN_RULE       = 10.0
 
 # Fixed-point iterations stop when no node voltage moves by more than this.
-SETTLED    = 0.5e-3
-ITERATIONS = 12
-
-# Resistance is read at this voltage across the resistor, about the drop of
-# one segment of the bias string.
-RESISTOR_TEST_V = 0.15
-
-# Source shift that gives gmb by a central difference
-BODY_STEP = 0.05
-
-# The decision chain is estimated on a coarser grid of bias voltages, so
-# that its fixed point reuses sweeps.
-TAIL_GRID = 0.01
+SETTLED    = 0.2e-3
+ITERATIONS = 20
 
 
 @dataclasses.dataclass(frozen=True)
 class Prediction:
-    corner:           str
-    vdd:              float
-    idle_ua:          float
-    currents_ua:      dict
-    nodes_v:          dict
-    zin_open_kohm:    float
-    loop_gain:        float
-    zin_closed_kohm:  float
-    swing_mv_per_ua:  float
-    skew_mv:          float
-    slope_n:          float
-    dvt_mv:           float
-    offset_open_ua:   float
-    offset_closed_ua: float
-    headroom_v:       dict
-    tail_headroom_v:  dict
+    corner:          str
+    vdd:             float
+    stack_ua:        float
+    idle_ua:         float
+    nodes_v:         dict
+    inverter_ua:     float
+    gain:            float
+    zin_open_kohm:   float
+    zin_closed_kohm: float
+    swing_mv_per_ua: float
+    headroom_v:      dict
+    power_mw:        float
+    sigma_ua:        float
 
 
 def thermal_voltage(temp_c):
@@ -149,10 +110,6 @@ def thermal_voltage(temp_c):
 def _sweep(corner_name, name, vds, vsb=0.0):
     model, w, l, ng = DEVICES[name]
     return devices.sweep(corner_name, model, round(w, 4), round(l, 4), int(ng), round(vds, 3), round(vsb, 3))
-
-
-def _grid(voltage):
-    return round(round(voltage / TAIL_GRID) * TAIL_GRID, 3)
 
 
 def _point(corner_name, name, current, vds, vsb=0.0):
@@ -195,17 +152,22 @@ def bisect(function, low, high, steps=60):
     return math.sqrt(low * high)
 
 
-def resistance(corner_name, name):
-    """Resistance of one rhigh resistor in ohm, with its bulk at the low end."""
-    return _resistance(corner_name, *RESISTORS[name])
+def linear_bisect(function, low, high, steps=60):
+    """Root of an increasing function between low and high on a linear scale."""
+    if not function(low) < 0.0 < function(high):
+        raise SimulationError(f"no root between {low:.3g} and {high:.3g}")
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if function(middle) < 0.0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
 
 
-@functools.lru_cache(maxsize=None)
-def _resistance(corner_name, model, w, l):
-    body = f"Va a 0 {RESISTOR_TEST_V:g}\nXR a 0 0 {model} w={w:g}u l={l:g}u\n"
-    control = "op\nlet resistance = -v(a)/i(va)\nprint resistance\n"
-    text = spice.run(body, spice.corner(corner_name), control, name=f"resistor-{model}")
-    return spice.values(text, ["resistance"])["resistance"]
+def mirrored(corner_name, name, vgs, vds):
+    """Drain current of a mirror output device at a gate voltage and drain voltage."""
+    return _sweep(corner_name, name, vds).at_voltage(vgs).ids
 
 
 # ----------------------------------------------------------------------------
@@ -213,8 +175,7 @@ def _resistance(corner_name, model, w, l):
 # ----------------------------------------------------------------------------
 
 # The kit draws delvto per device with a sigma of delvto_mm/sqrt(m*w*l), w
-# and l in um (sg13g2_moslv_mod_mismatch.lib). The Vt difference of a pair
-# therefore has sqrt(2) times that sigma.
+# and l in um (sg13g2_moslv_mod_mismatch.lib).
 MISMATCH_FILE = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / "models" / "sg13g2_moslv_mismatch.lib"
 
 
@@ -232,308 +193,223 @@ def pelgrom(model):
     return float(hits[0])
 
 
-def pair_sigma(name):
-    """One-sigma Vt difference in V between a device and its replica."""
+def device_sigma(name):
+    """One-sigma Vt shift in V of one device."""
     model, w, l, _ = DEVICES[name]
-    return math.sqrt(2.0) * pelgrom(model) / math.sqrt(w * l)
+    return pelgrom(model) / math.sqrt(w * l)
+
+
+def pair_sigma(name):
+    """One-sigma Vt difference in V between a core device and its replica partner."""
+    return math.hypot(device_sigma(name), device_sigma(REPLICA[name]))
 
 
 # ----------------------------------------------------------------------------
 # Input core
 # ----------------------------------------------------------------------------
 
+def inverter_point(corner_name, p_name, n_name, vdd, load_v=None):
+    """Self-bias point of an inverter whose output sits at its input, or at load_v: (input V, current A)."""
+    def excess(vin):
+        out = vin if load_v is None else load_v
+        return (_sweep(corner_name, n_name, out).at_voltage(vin).ids
+                - _sweep(corner_name, p_name, vdd - out).at_voltage(vdd - vin).ids)
+    vin = linear_bisect(excess, 0.2, vdd - 0.2)
+    out = vin if load_v is None else load_v
+    return vin, _sweep(corner_name, n_name, out).at_voltage(vin).ids
+
+
+def follower_currents(corner_name, stack_v, y, vdd, net):
+    """Currents of N1 and P1 whose gate drops add up to the stack voltage, with net = I_N1 - I_P1."""
+    n1_sweep = _sweep(corner_name, "N1", vdd - y, y)
+    p1_sweep = _sweep(corner_name, "P1", y)
+    low = 1.01 * max(n1_sweep.ids[0], p1_sweep.ids[0] + max(net, 0.0))
+    high = 0.99 * min(n1_sweep.ids[-1], p1_sweep.ids[-1])
+
+    def loop(n1_current):
+        p1_current = n1_current - net
+        return n1_sweep.at_current(n1_current).vgs + p1_sweep.at_current(p1_current).vgs - stack_v
+
+    n1_current = bisect(loop, low, high)
+    return n1_sweep.at_current(n1_current), p1_sweep.at_current(n1_current - net)
+
+
 @functools.lru_cache(maxsize=None)
 def core(corner_name):
-    """Node voltages and device operating points of the input core at idle."""
+    """Node voltages and operating points of the core at zero input and with THRESHOLD drawn from Y."""
     corner = spice.corner(corner_name)
     vdd = corner.vdd
     reference = _diode(corner_name, "MR", IREF)
-    y, gn, gp, mid = 0.5, 0.75, 0.2, 0.5
-    nd_vgs, pd_vsg = 0.3, 0.35
-
+    y, mid, gn = 0.55, 0.55, 1.0
     for _ in range(ITERATIONS):
-
-        # Mirror currents
-        p2 = _sweep(corner_name, "P2", vdd - gn).at_voltage(reference.vgs)
-        p3 = _sweep(corner_name, "P3", vdd - gp).at_voltage(reference.vgs)
-
-        # Y from N2 carrying P3 and the stack
-        n2 = _point(corner_name, "N2", p2.ids + p3.ids, gp)
-        y_next = n2.vgs
-
-        # Stack voltage GN - GP
-        nd = _point(corner_name, "ND", p2.ids, nd_vgs, mid)
-        pd = _point(corner_name, "PD", p2.ids, pd_vsg)
-        nd_vgs, pd_vsg = nd.vgs, pd.vgs
-        stack = nd_vgs + pd_vsg
-
-        # Follower current that gives the same GN - GP
-        n1_sweep = _sweep(corner_name, "N1", vdd - y_next, y_next)
-        p1_sweep = _sweep(corner_name, "P1", y_next)
-        low = 1.01 * max(n1_sweep.ids[0], p1_sweep.ids[0])
-        high = 0.99 * min(n1_sweep.ids[-1], p1_sweep.ids[-1])
-        loop = lambda current: n1_sweep.at_current(current).vgs + p1_sweep.at_current(current).vgs - stack
-        idle = bisect(loop, low, high)
-
-        # Node voltages
-        n1, p1 = n1_sweep.at_current(idle), p1_sweep.at_current(idle)
-        moved = (y_next, y_next + n1.vgs, y_next - p1.vgs, y_next + n1.vgs - nd_vgs)
-        settled = max(abs(a - b) for a, b in zip(moved, (y, gn, gp, mid))) < SETTLED
-        y, gn, gp, mid = moved
+        stack = mirrored(corner_name, "PB", reference.vgs, vdd - gn)
+        nd = _diode(corner_name, "ND", stack, mid)
+        pd = _diode(corner_name, "PD", stack)
+        y_next, inverter = inverter_point(corner_name, "P2", "N2", vdd, load_v=mid)
+        n1, p1 = follower_currents(corner_name, nd.vgs + pd.vgs, y_next, vdd, 0.0)
+        gn_next = y_next + n1.vgs
+        mid_next = gn_next - nd.vgs
+        settled = max(abs(y_next - y), abs(mid_next - mid), abs(gn_next - gn)) < SETTLED
+        y, mid, gn = y_next, mid_next, gn_next
         if settled:
             break
     else:
         raise SimulationError(f"the input core at {corner_name} did not settle in {ITERATIONS} iterations")
-
-    return {"y": y, "gn": gn, "gp": gp, "mid": mid, "idle": idle, "stack": stack,
-            "MR": reference, "P2": p2, "P3": p3, "N2": n2, "ND": nd, "PD": pd, "N1": n1, "P1": p1}
-
-
-# ----------------------------------------------------------------------------
-# Tail bias and decision chain
-# ----------------------------------------------------------------------------
-
-def _settle(step, start, what):
-    """Repeats value, result = step(value) until the value returns to a grid point it has visited."""
-    visited = set()
-    value = start
-    for _ in range(ITERATIONS):
-        value, result = step(value)
-        if _grid(value) in visited:
-            return value, result
-        visited.add(_grid(value))
-    raise SimulationError(f"{what} did not settle in {ITERATIONS} iterations")
+    return {"y": y, "mid": mid, "gn": gn, "gp": y - p1.vgs, "stack": stack, "stack_v": nd.vgs + pd.vgs,
+            "inverter": inverter, "MR": reference, "ND": nd, "PD": pd, "N1": n1, "P1": p1}
 
 
-@functools.lru_cache(maxsize=None)
-def tail(corner_name):
-    """Node voltages, currents and tail points of the decision chain at idle, with Y at the replica level."""
-    corner = spice.corner(corner_name)
-    vdd = corner.vdd
-    y = core(corner_name)["y"]
-
-    # Bias diode NB under the rhigh string
-    string = sum(resistance(corner_name, f"RB{index}") for index in range(1, 7))
-
-    def bias_step(nb_vgs):
-        sweep = _sweep(corner_name, "NB", _grid(nb_vgs))
-        current = bisect(lambda current: current * string - (vdd - sweep.at_current(current).vgs),
-                         1.01 * sweep.ids[0], 0.99 * sweep.ids[-1])
-        return sweep.at_current(current).vgs, current
-
-    nb_vgs, bias = _settle(bias_step, 0.4, f"the bias string at {corner_name}")
-    nodes = {"nb": nb_vgs}
-    currents = {"NB": bias}
-    points = {}
-
-    # Stage 1, N3 at the gate voltage of N2
-    def first_step(s1):
-        n3 = _sweep(corner_name, "N3", _grid(s1)).at_voltage(y)
-        return vdd - resistance(corner_name, "R1A") * n3.ids, n3.ids
-
-    nodes["s1"], currents["N3"] = _settle(first_step, vdd - 0.1, f"stage 1 at {corner_name}")
-
-    # Stages 2 to 5, each a pair on a tail mirrored from NB
-    gate = nodes["s1"]
-    for stage, (pair, tail_device, load) in STAGES.items():
-
-        def stage_step(source):
-            current = _sweep(corner_name, tail_device, _grid(source)).at_voltage(nb_vgs).ids
-            if load is None:
-                drain = vdd - _diode(corner_name, "P7D", current / 2).vgs
-            else:
-                drain = vdd - resistance(corner_name, load) * current / 2
-            half = _sweep(corner_name, pair, _grid(max(drain - source, 0.05)), _grid(source)).at_current(current / 2)
-            return gate - half.vgs, (current, drain)
-
-        source, (current, drain) = _settle(stage_step, gate - 0.6, f"stage {stage} at {corner_name}")
-        points[tail_device] = _sweep(corner_name, tail_device, _grid(source)).at_voltage(nb_vgs)
-        nodes[f"t{stage}"] = source
-        nodes["m7" if load is None else f"s{stage}"] = drain
-        currents[tail_device] = current
-        gate = drain
-    return {"nodes": nodes, "currents": currents, "points": points}
-
-
-# ----------------------------------------------------------------------------
-# Closed-loop offset
-# ----------------------------------------------------------------------------
-
-@functools.lru_cache(maxsize=None)
-def output_curve(corner_name, name, vgs):
-    """|Ids| against |Vds| from 0 to 1.3 V at a fixed |Vgs|, with source and bulk at ground."""
-    model, w, l, ng = DEVICES[name]
-    sign = 1 if devices.MODELS[model] == "n" else -1
-    body = f"Vd d 0 0\nVg g 0 {sign * vgs:.6g}\nXM d g 0 0 {model} w={w:g}u l={l:g}u ng={ng}\n"
-    control = f"dc vd 0 {sign * devices.TOP:g} {sign * devices.STEP:g}\nwrdata curve.txt i(vd)\n"
-    _, table = spice.run(body, spice.corner(corner_name), control, name=f"output-{model}", outputs=("curve.txt",))
-    data = spice.table(table, 2, f"the output curve of {name}")
-    return np.abs(data[:, 0]), np.abs(data[:, 1])
-
-
-def _current(curve, vds):
-    return float(np.interp(vds, *curve))
-
-
-def closed_loop_offset(corner_name, shift):
-    """Input current in A that holds Y at the replica level YR when N2 needs shift more gate voltage than
-    N2R. A Vt difference on N3 against N3R asks Y to move by the same amount, with the sign reversed."""
-    corner = spice.corner(corner_name)
-    vdd = corner.vdd
+def gain_y_to_mid(corner_name):
+    """Gain of the inverter P2, N2 at MID, loaded by its own output conductance and the stack's source and sink,
+    which MID sees through the diodes ND and PD."""
     found = core(corner_name)
-    y, stack, reference = found["y"], found["stack"], found["MR"].vgs
-
-    # GP where N2, short of shift, still sinks P3 and the stack current
-    n2 = output_curve(corner_name, "N2", round(y - shift, 6))
-    p3 = output_curve(corner_name, "P3", round(reference, 6))
-    p2 = output_curve(corner_name, "P2", round(reference, 6))
-    balance = lambda gp: _current(n2, gp) - _current(p3, vdd - gp) - _current(p2, vdd - gp - stack)
-    low, high = 1e-3, vdd - stack - 1e-3
-    if not balance(low) < 0.0 < balance(high):
-        raise SimulationError(f"N2 cannot balance P3 and P2 at {corner_name} with a shift of {shift * 1e3:.1f} mV")
-    for _ in range(50):
-        middle = 0.5 * (low + high)
-        low, high = (middle, high) if balance(middle) < 0.0 else (low, middle)
-    gp = 0.5 * (low + high)
-
-    # Follower currents with Y held at YR
-    n1 = _sweep(corner_name, "N1", vdd - y, y).at_voltage(gp + stack - y)
-    p1 = _sweep(corner_name, "P1", y).at_voltage(y - gp)
-    return p1.ids - n1.ids
+    vdd = spice.corner(corner_name).vdd
+    y, mid = found["y"], found["mid"]
+    p2 = _sweep(corner_name, "P2", vdd - mid).at_voltage(vdd - y)
+    n2 = _sweep(corner_name, "N2", mid).at_voltage(y)
+    pb = _sweep(corner_name, "PB", vdd - found["gn"]).at_voltage(found["MR"].vgs)
+    nb = _diode(corner_name, "MN", mirrored(corner_name, "MP", found["MR"].vgs, vdd - 0.5))
+    ns = _sweep(corner_name, "NS", found["gp"]).at_voltage(nb.vgs)
+    load = p2.gds + n2.gds + pb.gds + ns.gds
+    return (p2.gm + n2.gm) / load
 
 
-def worst_offset(offsets):
-    """The offset of the largest magnitude."""
-    return max(offsets, key=abs)
+def follower_conductance(corner_name):
+    """Conductance seen at Y through both followers with their gates held: gm, gmb and gds of N1, gm and gds of P1."""
+    found = core(corner_name)
+    vdd = spice.corner(corner_name).vdd
+    y = found["y"]
+    step = 0.02
+    n1 = found["N1"]
+    # gmb of N1 from two sweeps with the source-bulk voltage moved by one step either way
+    lower = _sweep(corner_name, "N1", vdd - y, y - step).at_voltage(n1.vgs).ids
+    upper = _sweep(corner_name, "N1", vdd - y, y + step).at_voltage(n1.vgs).ids
+    gmb = (lower - upper) / (2 * step)
+    return n1.gm + gmb + n1.gds + found["P1"].gm + found["P1"].gds
 
 
-# ----------------------------------------------------------------------------
-# Predictions
-# ----------------------------------------------------------------------------
-
-@functools.lru_cache(maxsize=None)
-def predict(corner_name):
+def headroom(corner_name):
+    """Margin of each rule of the architecture, section 2.5, at zero input and with THRESHOLD drawn from Y."""
+    found = core(corner_name)
     corner = spice.corner(corner_name)
     vdd, vt = corner.vdd, thermal_voltage(corner.temp)
-    found = core(corner_name)
-    y, gn, gp, mid, idle = found["y"], found["gn"], found["gp"], found["mid"], found["idle"]
-    n1, p1, n2, p2, p3, nd, pd = (found[name] for name in ("N1", "P1", "N2", "P2", "P3", "ND", "PD"))
-
-    # Body transconductance of N1, whose bulk sits at VSS
-    above = _point(corner_name, "N1", idle, vdd - y - BODY_STEP, y + BODY_STEP).vgs
-    below = _point(corner_name, "N1", idle, vdd - y + BODY_STEP, y - BODY_STEP).vgs
-    n1_gmb = n1.gm * (above - below) / (2 * BODY_STEP)
-
-    # Open and closed loop at Y
-    # The stack ND and PD floats GN on GP, so GP sees gds of N2 and P3 and, through the stack, of P2.
-    # KCL at Y with vGN = vGP = -A vY gives Zin = 1/(gY + (gm,N1 + gm,P1) A).
-    # The damping string RD1 to RD6 runs to YR, which the replica holds still, so it adds its conductance at Y
-    # in closed loop. The open-loop figure is that of the followers alone.
-    damping = 1.0 / sum(resistance(corner_name, f"RD{index}") for index in range(1, 7))
-    y_conductance = n1.gm + n1_gmb + n1.gds + p1.gm + p1.gds
-    loop_gain = n2.gm / (n2.gds + p3.gds + p2.gds)
-    zin_open = 1.0 / y_conductance
-    zin_closed = 1.0 / (y_conductance + damping + (n1.gm + p1.gm) * loop_gain)
-
-    # Loop skew against the ideal ratio
-    # The skew is the stack voltage less the follower Vgs sum at Iref/k. It comes from the body effect of
-    # N1 and ND and from the low Vds of the diode ND.
-    ideal = IREF * MIRROR_P2 / STACK_RATIO
-    ideal_sum = (_point(corner_name, "N1", ideal, vdd - y, y).vgs + _point(corner_name, "P1", ideal, y).vgs)
-    skew = found["stack"] - ideal_sum
-
-    # Slope factor, mean of N1 and P1
-    slope = 0.5 * (slope_factor(corner_name, "N1", vdd - y, y, corner.temp)
-                   + slope_factor(corner_name, "P1", y, 0.0, corner.temp))
-
-    # Offsets against the replica
-    # Open loop, a follower Vt difference dVt moves the balance of N1 and P1 by dVt/2 each, so the input
-    # returns Y to YR with 2 I0 sinh(dVt/(2 n VT)).
-    dvt = math.hypot(pair_sigma("N1"), pair_sigma("P1"))
-    offset_open = 2.0 * idle * math.sinh(dvt / (2.0 * slope * vt))
-    shift = math.hypot(pair_sigma("N2"), pair_sigma("N3"))
-    offset_closed = worst_offset([closed_loop_offset(corner_name, shift), closed_loop_offset(corner_name, -shift)])
-
-    # Headroom Vds - Vdsat
-    def margin(name, point, vds, vsb=0.0):
-        slope_device = slope_factor(corner_name, name, vds, vsb, corner.temp)
-        return vds - saturation_voltage(point, slope_device, vt)
-
-    headroom = {
-        "N1": margin("N1", n1, vdd - y, y),
-        "P1": margin("P1", p1, y),
-        "N2": margin("N2", n2, gp),
-        "P3": margin("P3", p3, vdd - gp),
-        "P2": margin("P2", p2, vdd - gn),
-        "ND": margin("ND", nd, nd.vgs, mid),
-        "PD": margin("PD", pd, pd.vgs),
+    n1, p1 = follower_currents(corner_name, found["stack_v"], found["y"], vdd, THRESHOLD)
+    gn, gp = found["y"] + n1.vgs, found["y"] - p1.vgs
+    mid = found["mid"] + THRESHOLD * swing(corner_name)
+    pb = _sweep(corner_name, "PB", vdd - gn).at_voltage(found["MR"].vgs)
+    nb = _diode(corner_name, "MN", mirrored(corner_name, "MP", found["MR"].vgs, vdd - 0.5))
+    ns = _sweep(corner_name, "NS", gp).at_voltage(nb.vgs)
+    pb_slope = slope_factor(corner_name, "PB", vdd - gn, 0.0, corner.temp)
+    ns_slope = slope_factor(corner_name, "NS", gp, 0.0, corner.temp)
+    return {
+        "P2 zero":  vdd - found["mid"] - DRAIN_RULE,
+        "N2 zero":  found["mid"] - DRAIN_RULE,
+        "P2 thr":   vdd - mid - DRAIN_RULE,
+        "N2 thr":   mid - DRAIN_RULE,
+        "PB thr":   vdd - gn - saturation_voltage(pb, pb_slope, vt) - SATURATION_RULE,
+        "NS thr":   gp - saturation_voltage(ns, ns_slope, vt) - SATURATION_RULE,
+        "gain":     gain_y_to_mid(corner_name) / GAIN_RULE - 1.0,
     }
-    chain = tail(corner_name)
-    tail_headroom = {name: margin(name, point, chain["nodes"][f"t{name[1:]}"])
-                     for name, point in chain["points"].items()}
 
-    nodes = {"y": y, "gn": gn, "gp": gp, "mid": mid, **chain["nodes"]}
-    currents = {"P2": p2.ids, "P3": p3.ids, "N2": n2.ids, **chain["currents"]}
+
+def swing(corner_name):
+    """Volts of MID per ampere of input, closed loop."""
+    gain = gain_y_to_mid(corner_name)
+    return 1.0 / (follower_conductance(corner_name) * (1.0 + 1.0 / gain))
+
+
+# ----------------------------------------------------------------------------
+# Power and trip sigma
+# ----------------------------------------------------------------------------
+
+# Branches from VDD12 at idle: the reference, the stack sources, the
+# followers at the threshold, both cores' inverters, both copies at their
+# self-bias, the pair's tail and the pull-up's tail. The common-source stage
+# PC and NC and the output inverters carry no current while OUT is low.
+REPLICA_RATIO = DEVICES["P2R"][1] / DEVICES["P2"][1]
+
+
+def power(corner_name):
+    found = core(corner_name)
+    vdd = spice.corner(corner_name).vdd
+    reference = found["MR"]
+    nb_current = mirrored(corner_name, "MP", reference.vgs, vdd - 0.5)
+    nb = _diode(corner_name, "MN", nb_current)
+    n1, _ = follower_currents(corner_name, found["stack_v"], found["y"], vdd, 3e-6)
+    inverter = found["inverter"]
+    copy = inverter_point(corner_name, "P3", "N3", vdd)[1]
+    tail = mirrored(corner_name, "TL", nb.vgs, 0.2)
+    pull_up = mirrored(corner_name, "TU", nb.vgs, 0.3)
+    currents = [IREF, nb_current, found["stack"] * (1 + REPLICA_RATIO), n1.ids, found["N1"].ids * REPLICA_RATIO,
+                inverter * (1 + REPLICA_RATIO), copy * (1 + REPLICA_RATIO), tail, pull_up]
+    return vdd * sum(currents) * 1e3
+
+
+def trip_sigma(corner_name):
+    """One-sigma trip in A from the kit's mismatch coefficients.
+
+    A Vt difference between a core device and its replica partner moves MID against MIDR by the part of it
+    that the device's share of the node's transconductance gives: the inverters by gm over both gm, the
+    followers and the stack diodes by the other follower's share, and the pair by its difference over the
+    copy's gain. The closed-loop transconductance at MID turns that voltage into input current."""
+    found = core(corner_name)
+    vdd = spice.corner(corner_name).vdd
+    y, mid = found["y"], found["mid"]
+    p2 = _sweep(corner_name, "P2", vdd - mid).at_voltage(vdd - y)
+    n2 = _sweep(corner_name, "N2", mid).at_voltage(y)
+    p3 = _sweep(corner_name, "P3", vdd - mid).at_voltage(vdd - mid)
+    n3 = _sweep(corner_name, "N3", mid).at_voltage(mid)
+    copy_gain = (p3.gm + n3.gm) / (p3.gds + n3.gds)
+    n1, p1 = found["N1"].gm, found["P1"].gm
+    weights = {
+        "P2": p2.gm / (p2.gm + n2.gm), "N2": n2.gm / (p2.gm + n2.gm),
+        "P3": p3.gm / (p3.gm + n3.gm), "N3": n3.gm / (p3.gm + n3.gm),
+        "N1": p1 / (n1 + p1), "ND": p1 / (n1 + p1), "P1": n1 / (n1 + p1), "PD": n1 / (n1 + p1),
+        "NA": 1.0 / copy_gain,
+    }
+    volts = math.sqrt(sum((weights[name] * pair_sigma(name)) ** 2 for name in weights))
+    return volts / swing(corner_name)
+
+
+# ----------------------------------------------------------------------------
+# Prediction
+# ----------------------------------------------------------------------------
+
+def predict(corner_name):
+    found = core(corner_name)
+    gain = gain_y_to_mid(corner_name)
+    conductance = follower_conductance(corner_name)
     return Prediction(
-        corner=corner_name, vdd=vdd, idle_ua=idle * 1e6,
-        currents_ua={name: value * 1e6 for name, value in currents.items()},
-        nodes_v=nodes,
-        zin_open_kohm=zin_open / 1e3, loop_gain=loop_gain, zin_closed_kohm=zin_closed / 1e3,
-        swing_mv_per_ua=loop_gain * zin_closed / 1e3,
-        skew_mv=skew * 1e3, slope_n=slope, dvt_mv=dvt * 1e3,
-        offset_open_ua=offset_open * 1e6, offset_closed_ua=offset_closed * 1e6,
-        headroom_v=headroom, tail_headroom_v=tail_headroom)
+        corner=corner_name,
+        vdd=spice.corner(corner_name).vdd,
+        stack_ua=found["stack"] * 1e6,
+        idle_ua=found["N1"].ids * 1e6,
+        nodes_v={node: found[node] for node in ("y", "mid", "gn", "gp")},
+        inverter_ua=found["inverter"] * 1e6,
+        gain=gain,
+        zin_open_kohm=1e-3 / conductance,
+        zin_closed_kohm=1e-3 / (conductance * (1 + gain)),
+        swing_mv_per_ua=swing(corner_name) * 1e-3,
+        headroom_v=headroom(corner_name),
+        power_mw=power(corner_name),
+        sigma_ua=trip_sigma(corner_name) * 1e6,
+    )
 
 
-def least_headroom(prediction):
-    """The device with the least Vds - Vdsat, core and tails together, as (name, volts)."""
-    margins = {**prediction.headroom_v, **prediction.tail_headroom_v}
-    name = min(margins, key=margins.get)
-    return name, margins[name]
-
-
-def worst_corner(predictions):
-    """The prediction whose least headroom is the smallest."""
-    return min(predictions, key=lambda prediction: least_headroom(prediction)[1])
-
-
-# ----------------------------------------------------------------------------
-# Table
-# ----------------------------------------------------------------------------
-
-ROWS = (
-    ("Follower idle I0",          "uA",    lambda p: p.idle_ua),
-    ("N2 current",                "uA",    lambda p: p.currents_ua["N2"]),
-    ("Y",                         "V",     lambda p: p.nodes_v["y"]),
-    ("GN",                        "V",     lambda p: p.nodes_v["gn"]),
-    ("GP",                        "V",     lambda p: p.nodes_v["gp"]),
-    ("Loop skew",                 "mV",    lambda p: p.skew_mv),
-    ("Zin open loop",             "kohm",  lambda p: p.zin_open_kohm),
-    ("Loop gain A",               "",      lambda p: p.loop_gain),
-    ("Zin closed loop",           "kohm",  lambda p: p.zin_closed_kohm),
-    ("GP swing",                  "mV/uA", lambda p: p.swing_mv_per_ua),
-    ("Slope factor n",            "",      lambda p: p.slope_n),
-    ("Follower dVt, 1 sigma",     "mV",    lambda p: p.dvt_mv),
-    ("Offset open, 1 sigma",      "uA",    lambda p: p.offset_open_ua),
-    ("Offset closed, 1 sigma, worse sign", "uA",  lambda p: p.offset_closed_ua),
-    ("Bias string current",       "uA",    lambda p: p.currents_ua["NB"]),
-    ("Tail current T2",           "uA",    lambda p: p.currents_ua["T2"]),
-    *((f"Headroom {name}", "mV", (lambda p, name=name: 1e3 * p.headroom_v[name]))
-      for name in ("N1", "P1", "N2", "P3", "P2", "ND", "PD")),
-    *((f"Headroom {name}", "mV", (lambda p, name=name: 1e3 * p.tail_headroom_v[name]))
-      for name in ("T2", "T3", "T4", "T5")),
-    ("Least headroom",            "mV",    lambda p: 1e3 * least_headroom(p)[1]),
-)
-
-
-def table(corner_names=None):
-    """The predictions at the given corners, all five by default, as a text table."""
-    names = list(corner_names or spice.corners())
-    predictions = [predict(name) for name in names]
-    lines = [f"{'Figure':<36}{'Unit':<7}" + "".join(f"{name:>14}" for name in names)]
-    for label, unit, value in ROWS:
-        lines.append(f"{label:<36}{unit:<7}" + "".join(f"{value(p):>14.4g}" for p in predictions))
-    lines.append(f"{'Least headroom at':<43}" + "".join(f"{least_headroom(p)[0]:>14}" for p in predictions))
+def table(names=None):
+    """The predictions at the given corners, one line each."""
+    names = names or list(spice.corners())
+    lines = [f"{'corner':13s} {'stack':>6s} {'idle':>6s} {'Y':>6s} {'MID':>6s} {'GN':>6s} {'GP':>6s} {'inv':>6s} "
+             f"{'gain':>5s} {'Zopen':>6s} {'Zclosed':>7s} {'MIDswing':>8s} {'worst margin':>16s} {'power':>6s} {'sigma':>6s}",
+             f"{'':13s} {'uA':>6s} {'uA':>6s} {'V':>6s} {'V':>6s} {'V':>6s} {'V':>6s} {'uA':>6s} "
+             f"{'':>5s} {'kohm':>6s} {'kohm':>7s} {'mV/uA':>8s} {'':>16s} {'mW':>6s} {'uA':>6s}"]
+    for name in names:
+        p = predict(name)
+        worst = min(p.headroom_v, key=p.headroom_v.get)
+        lines.append(f"{name:13s} {p.stack_ua:6.2f} {p.idle_ua:6.2f} {p.nodes_v['y']:6.3f} {p.nodes_v['mid']:6.3f} "
+                     f"{p.nodes_v['gn']:6.3f} {p.nodes_v['gp']:6.3f} {p.inverter_ua:6.1f} {p.gain:5.1f} "
+                     f"{p.zin_open_kohm:6.2f} {p.zin_closed_kohm:7.3f} {p.swing_mv_per_ua:8.2f} "
+                     f"{worst:>8s} {p.headroom_v[worst]:+7.3f} {p.power_mw:6.3f} {p.sigma_ua:6.2f}")
     return "\n".join(lines)
 
 
