@@ -22,7 +22,7 @@ The ports are listed in the order of the subcircuit.
 ======  ======  ==============================================================
 Port    Kind    Use
 ======  ======  ==============================================================
-Y       input   Current input, 0.46 to 0.63 V at idle
+Y       input   Current input, 0.54 to 0.58 V at zero input
 IREF    bias    Sinks the reference current, 1.7 uA
 OUT     output  High while current flows into Y
 VDDF    supply  Drain of the input follower N1 alone, tied to VDD12 in use
@@ -39,106 +39,125 @@ current. The channel ties it to VDD12.
 3.1 Input core
 ~~~~~~~~~~~~~~
 
-The input core is the class-AB Traff comparator with the changes of the
-architecture, section 2.4. N1 and P1 are source followers with their sources
-at Y. The inverter N2 senses Y and drives GP, loaded by the mirror P3. P2 feeds
-GN. The diode stack ND and PD lies between GN and GP and carries the P2
-current, so that the product of the follower currents follows the reference in
-weak inversion. ND is six times N1 and PD is six times P1, which sets the
-follower idle current near one sixth of the P2 current. P1 and PD each sit in
+The input core follows the architecture, section 2.4. N1 and P1 are source
+followers with their sources at Y. The stack of the diodes ND and PD floats
+between the source PB, which feeds GN, and the sink NS, which drains GP, both
+mirrored from IREF. The inverter P2 and N2 senses Y and drives MID, the node
+between ND and PD. ND and PD match N1 and P1 in size, so the translinear loop
+sets the follower idle current near the stack current. P1 and PD each sit in
 an n-well tied to their own source.
 
-A replica core with the same devices and no input sets the node YR. It is
-biased from the same mirror.
+3.2 Replica and decision
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-3.2 Decision chain
-~~~~~~~~~~~~~~~~~~
+A replica core has the same devices at half the width and no input, and sets
+MIDR. Each device of the replica keeps its partner's finger width, so the
+replica's nodes sit at the core's levels. A copy of the inverter amplifies
+MID into A, and a half-size copy amplifies MIDR into AR.
 
-The decision compares Y with YR, not GP with the replica's GP as the
-architecture, section 2.4, proposed. The reason is speed. GP carries the
-capacitance of PD, P1 and N2, about 40 to 66 fF in the schematic, and in
-simulation it crossed the replica's GP 0.9 to 1 ns after a 1 uA step at tt,
-which left nothing of the 1.2 ns budget for the gain stages. Y moves by
-Zin times the input current and reaches the replica's level within about
-0.2 ns.
+The pair NA and NAR compares A with AR. Its mirror diode PL sits on the
+replica's side, so D falls as A rises above AR. The common-source stage PC,
+half of PL, with the sink NC, half of the pair's share of the tail, gives E,
+which crosses over where D equals DR. The trip therefore does not rest on a
+match between a logic threshold and the pair. Two inverters drive OUT. The
+path from Y to OUT has an even number of inversions. While OUT is low, D is
+high, PC is off and the stage after the pair draws no current.
 
-Y and YR drive a pseudo-differential stage N3 and N3R with rhigh loads. Three
-differential pairs with rhigh loads and NMOS tails follow. A five-transistor
-stage N7A, N7B, P7D and P7 turns the difference into the single node DEC. Two
-inverters drive OUT. The path from Y to OUT has an even number of inversions.
-
-The tails are mirrored from the diode NB, which a string of six rhigh
-segments feeds from VDD12. The tail currents therefore follow the rhigh sheet
-resistance, and the drop on each rhigh load of stages 2 to 4 stays within
-11 mV when the RES corner alone changes. Over the five corners the drops
-still vary by 1.7 times, and the drop of stage 1, which has no tail, by more
-than two (design review, RC-8).
-
-3.3 Damping
+3.3 Pull-up
 ~~~~~~~~~~~
 
-The string RD1 to RD6, 130 kohm of rhigh, ties Y to YR. At zero input Y equals
-YR and no current flows. The string damps the ringing of the input loop,
-which otherwise gives a second output pulse about 10 ns after a long input
-pulse (design review, RC-2). At 100 kohm the single 300 ps pulse was missed at
-sf_hot_low, and at 200 kohm the second pulse remained at slow_cold.
+The pair UA and UB compares GN with the replica's GNR. UA is six times as
+wide as UB, so UO falls and the PMOS UP pulls GN up only once GN is about 60
+mV below GNR, as after a large pulse. At idle and at the trip UP is off.
 
 3.4 Sizes
 ~~~~~~~~~
 
 The schematic is cells/kc_comparator.spice. The table lists the devices by
-group.
+group, all sg13_lv.
 
-==============  ==========  ====================  ==========================
-Group           Device      W/L (um)              Fingers
-==============  ==========  ====================  ==========================
-Reference       MR          1/0.5                 2
-Core            P2, P3      1/0.5, 3/0.5          2, 6
-Core            ND, PD      48/0.5, 24/0.5        12, 6
-Core            N1, P1      8/0.5, 4/0.5          2, 1
-Core            N2          1/0.13                1
-Damping         RD1 to RD6  0.5/8.35 each         rhigh
-Tail bias       NB          1/0.5                 2
-Tail bias       RB1 to RB6  0.5/12.5 each         rhigh
-Stage 1         N3, N3R     0.8/0.13              1, loads 0.5/9.5 rhigh
-Stage 2         N4A, N4B    0.6/0.13              1, loads 0.5/7.5 rhigh
-Stage 3         N5A, N5B    2/0.13                2, loads 0.5/10.2 rhigh
-Stage 4         N6A, N6B    1.3/0.13              1, loads 0.5/12.5 rhigh
-Tails           T2 to T5    4/0.5                 8
-Stage 5         N7A, N7B    0.5/0.13              1
-Stage 5         P7D, P7     1.3/0.3               1
-Output          I1P, I1N    0.8/0.13, 0.4/0.13    1
-Output          I2P, I2N    2.1/0.13, 1.05/0.13   2, 1
-==============  ==========  ====================  ==========================
+==============  ============================  ====================  =========
+Group           Device                        W/L (um)              Fingers
+==============  ============================  ====================  =========
+Reference       MR, MP, MN                    2/0.5                 2
+Core            PB, NS                        2/0.5                 2
+Core            ND, N1                        5/0.26                2
+Core            PD, P1                        10/0.26               4
+Core            P2, N2                        1.6/0.26, 0.8/0.26    4, 2
+Copy            P3, N3                        1.6/0.26, 0.8/0.26    4, 2
+Replica         every core and copy device    half width            half
+Pair            NA, NAR                       1/0.26                1
+Pair            TL                            16/0.5                16
+Pair            PL, PM                        2/0.26                4
+Stage           PC, NC                        1/0.26, 4/0.5         2, 4
+Output          I1P, I1N                      1/0.13, 0.5/0.13      2, 1
+Output          I2P, I2N                      4/0.13, 2/0.13        2, 2
+Pull-up         UA, UB                        1.5/0.26, 0.25/0.26   6, 1
+Pull-up         TU, UL, UM, UP                4/0.5, 0.5/0.26,      4, 1, 1,
+                                              0.5/0.26, 1/0.13      1
+==============  ============================  ====================  =========
+
+3.5 Hand sizing
+~~~~~~~~~~~~~~~
+
+`build/venv/bin/python -m kristalcells.sizing.comparator` prints the hand
+sizing at the five corners. The table below is its output for this design.
+The stack current comes from the mirror PB, Y from the self-bias of the
+inverter P2 and N2, the follower idle from the translinear loop, the gain from
+the inverter's transconductance over the conductance at MID, and the swing of
+MID from the followers' conductance closed by that gain. The worst margin is
+the smallest of the headroom rules of the architecture, section 2.5, and the
+sigma is the trip's from the kit's mismatch coefficients.
+
+============  =====  =====  =====  =====  =====  =====  ====  =====  ======  =====  ======  =====  =====
+Corner        Stack  Idle   Y      MID    GN     GP     Gain  Zin    Zin     MID    Worst   Power  Sigma
+                                                              open   closed  swing  margin
+              uA     uA     V      V      V      V            kohm   kohm    mV/uA  V       mW     uA
+============  =====  =====  =====  =====  =====  =====  ====  =====  ======  =====  ======  =====  =====
+tt            1.66   2.10   0.555  0.547  0.894  0.195  22.8  8.35   0.351   8.00   +0.050  0.099  1.57
+slow_cold     1.55   1.76   0.543  0.539  0.971  0.107  20.8  8.27   0.378   7.89   -0.046  0.050  1.57
+fast_hot      1.72   2.42   0.575  0.563  0.817  0.311  19.2  8.60   0.425   8.18   +0.140  0.179  1.52
+sf_hot_low    1.66   2.07   0.558  0.551  0.877  0.274  20.9  9.78   0.446   9.33   +0.005  0.088  1.32
+fs_cold_high  1.66   2.14   0.557  0.550  0.907  0.139  24.3  7.15   0.283   6.86   +0.008  0.117  1.84
+============  =====  =====  =====  =====  =====  =====  ====  =====  ======  =====  ======  =====  =====
+
+The worst margin is that of the sink NS at tt, fast_hot and fs_cold_high,
+and that of the source PB at slow_cold and sf_hot_low.
+
+tests/test_sizing_comparator.py compares these figures at tt with .op and .ac
+of the schematic, the stack margins with the headroom bench, the power with
+the power bench, and the sigma with 16 samples of the kit's mismatch.
 
 4. Layout
 ---------
 
-blocks/kc_comparator.py draws the layout from the library's primitives. Each
-group of devices with one length and finger width is a mos_row with dummies
-and its own guard ring. Each pair of stage loads and the bias string is an
-rppd_string. The rows are stacked and right-aligned against a channel of
-Metal3 tracks. Every Metal2 rail of a row runs into the channel to the track
-of its net. The nets of the decision path take the tracks nearest the rows.
-The ports are labelled on their tracks in the top cell.
+blocks/kc_comparator.py draws the layout from the schematic and a plan of
+rows, with the library's primitives. Each row is a mos_row of one device
+kind, length and finger width, with dummies and its own guard ring. The
+rows stand in two columns with a channel of Metal3 tracks between them. The
+left column holds the input core with its replica and the reference mirrors,
+the right column the inverters, the decision and the outputs. Core and
+replica devices of one kind share a row. The rails of left rows run into the
+channel on Metal2, those of right rows on Metal4.
 
-The table lists the rows from the bottom of the block to its top.
+The table lists the rows from the bottom of each column.
 
-=========================  ==========================================================
-Rows                       Devices
-=========================  ==========================================================
-pd, p1, stack              PD, P1, ND with N1 of the input core
-mirror                     MR, P2, P3, P2R and P3R in one interdigitated row
-stackr, p1r, pdr           the replica core
-gain                       N2 and N2R
-damp                       RD1 to RD6
-tail, bias                 NB with T2 to T5, and RB1 to RB6
-s1, r1 to s5               the decision stages, each followed by its loads
-p7, i1n, i1p, i2n, i2p     the load of stage 5 and the output inverters
-=========================  ==========================================================
+=======  ======================================  ======  ======================================
+Left     Devices                                 Right   Devices
+=======  ======================================  ======  ======================================
+nbias    MN, NS, TU, NC, NSR                     ntail   TL
+pbias    MR, MP, PB, PBR                         pair    NA, NAR
+ncore    N1, ND, NDR, N1R                        ninv    N2R, N2, N3, N3R
+p1       P1, well on Y                           pinv    P2, P2R, P3R, P3
+pd       PD, well on MID                         pload   UL, PL, PM, PC, UM
+pdr      PDR, well on MIDR                       npull   UA, UB
+p1r      P1R, well on YR                         nout    I1N, I2N
+\        \                                       pout    I1P, I2P, UP
+=======  ======================================  ======  ======================================
 
-The block measures 45.2 um by 259.3 um, 11708 um2 as signoff reports it. It
-is clean in DRC and LVS in the sign-off run of signoff/comparator.toml.
+The block measures 52.7 um by 64.9 um, 3416 um2 as signoff reports it,
+against the area row of 800 um2. It is clean in DRC and LVS in the sign-off
+run of signoff/comparator.toml.
 
 5. Results
 ----------
@@ -146,7 +165,7 @@ is clean in DRC and LVS in the sign-off run of signoff/comparator.toml.
 5.1 Conditions
 ~~~~~~~~~~~~~~
 
-Every figure is taken with an ideal current source and 100 fF at Y, 1.7 uA
+Every figure is taken with an ideal current source and 20 fF at Y, 1.7 uA
 into IREF, VDDF tied to VDD12 and 20 fF at OUT, at the five corners of the
 project. The figures after extraction come from signoff run
 signoff/comparator.toml on the layout that make layouts draws. The schematic
@@ -156,61 +175,62 @@ same benches.
 5.2 After extraction
 ~~~~~~~~~~~~~~~~~~~~
 
-The table lists each row after extraction at each corner.
+The table lists each row after extraction at each corner. A delay of 9.98 ns
+means that OUT gave no edge within the bench's window.
 
 ==================  ========  =======  =========  ========  ==========  ============  ======
 Row                 Limit     tt       slow_cold  fast_hot  sf_hot_low  fs_cold_high  Unit
 ==================  ========  =======  =========  ========  ==========  ============  ======
-Delay, rising       none      3.12     4.12       2.45      3.09        3.37          ns
-Delay, falling      none      4.10     5.22       3.37      3.83        4.64          ns
-Delay, worse edge   1.2 max   4.10     5.22       3.37      3.83        4.64          ns
-Offset              +-0.1     -0.011   0.004      -0.050    0.045       -0.013        uA
-Follower idle       0.2-0.5   0.370    0.297      0.434     0.372       0.373         uA
-Static power        0.2 max   0.113    0.075      0.181     0.128       0.104         mW
+Delay, rising       none      9.64     9.98       7.19      9.98        8.75          ns
+Delay, falling      none      9.52     9.98       5.97      9.98        8.56          ns
+Delay, worse edge   1.2 max   9.64     9.98       7.19      9.98        8.75          ns
+Offset              +-0.1     0.009    0.007      0.005     0.009       0.007         uA
+Follower idle       1.0-4.0   2.05     1.58       2.62      2.13        2.01          uA
+Static power        0.2 max   0.099    0.048      0.181     0.088       0.118         mW
 OUT at idle         0.12 max  0.000    0.000      0.000     0.000       0.000         V
 Pulse detected      1 min     0        0          0         0           0
-Recovery, missed    0 max     5        7          7         7           7
+Recovery, missed    0 max     7        7          7         7           7
 Extra edges         0 max     0        0          0         0           0
 Train, missed       0 max     16       16         16        16          16
+Headroom margin     0 min     0.051    -0.031     0.138     0.019       0.009         V
+Headroom gain       10 min    22.8     20.6       19.3      20.9        24.3
+Start-up Vgs        1.5 max   1.22     1.15       1.30      1.17        1.30          V
+Start-up Vgd        1.5 max   1.22     1.15       1.30      1.17        1.30          V
+Start-up settling   1.0 max   0.028    0.040      0.027     0.028       0.027         us
 ==================  ========  =======  =========  ========  ==========  ============  ======
 
-The offset, idle, power, OUT at idle and extra-edge rows are met. The delay,
-pulse, recovery and train rows are not met and stand on the pending list.
-With the kit's mismatch, 40 samples at tt give a trip sigma of 46.5 uA, where
-each sample that does not trip within 40 uA counts as 99 uA. The stretch row
+The offset, idle, power, OUT at idle, extra-edge, gain and start-up rows are
+met. The delay, pulse, recovery, train, headroom and area rows are not met
+and stand on the pending list. With the kit's mismatch, 40 samples at tt give
+a trip sigma of 1.85 uA, and every sample trips. The stretch row
 offset_sigma prints this figure.
 
 5.3 Schematic
 ~~~~~~~~~~~~~
 
-The table lists the same rows on the schematic.
+The table lists the rows that differ on the schematic.
 
 ==================  =======  =========  ========  ==========  ============  ======
 Row                 tt       slow_cold  fast_hot  sf_hot_low  fs_cold_high  Unit
 ==================  =======  =========  ========  ==========  ============  ======
-Delay, rising       1.09     1.34       0.94      1.18        1.13          ns
-Delay, falling      1.34     1.59       1.24      1.38        1.50          ns
-Offset              -0.011   0.004      -0.050    0.045       -0.013        uA
-Follower idle       0.370    0.297      0.434     0.372       0.373         uA
-Static power        0.113    0.075      0.181     0.128       0.104         mW
-Pulse detected      1        1          1         1           1
-Pulse delay         1.00     1.35       0.83      1.23        1.06          ns
+Delay, rising       1.20     1.71       1.00      1.32        1.08          ns
+Delay, falling      1.85     2.68       1.54      1.88        1.82          ns
+Pulse detected      0        0          0         0           0
 Recovery, missed    4        4          4         4           4
-Extra edges         0        0          0         0           0
-Train, missed       15       15         15        15          15
+Train, missed       16       16         16        16          16
 ==================  =======  =========  ========  ==========  ============  ======
 
-The charge of the single pulse above the 3 uA trip is 0.51 fC at every corner.
-The layout adds 10 to 16 fF to each node of the decision chain, which makes
-the chain three to four times slower (design review, section 5.3).
+With 5 fF on each internal node the schematic's delay grows to 2.42 ns at
+fast_hot and past 4 ns at slow_cold. The 40-sample trip sigma on the
+schematic is 1.57 uA.
 
 6. Limitations
 --------------
 
-The comparator meets its offset, idle current, power and OUT-at-idle rows
-after extraction, and it does not meet its delay row. The decision on Y
-against YR has a random offset of tens of uA with the kit's mismatch, and it
-does not count trains of pulses. The design review, sections 4 and 5, gives
-the analysis and the attempts. A next design has to take the decision on a
-node with much more swing per uA, and to damp the input loop without losing
-its speed.
+The comparator meets its offset, idle current, power, OUT-at-idle and
+start-up rows after extraction, with a trip sigma of 1.85 uA. It misses its
+delay, pulse, train and recovery rows at every corner. Within the 0.2 mW row
+the self-biased inverters carry only 6 to 9 uA each at slow_cold, and the
+decision after the core is too slow for a 300 ps pulse. After layout the
+decision nodes carry 28 to 49 fF, which slows it further. The design review,
+section 6, gives the attempts and the analysis.

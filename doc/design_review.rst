@@ -8,38 +8,39 @@ Design review findings
 1. Scope
 --------
 
-This table holds the findings of three reviews and of the project's own
-sizing and layout runs. The first review read the channel plan and found DR-1
-to DR-10 (Design review of the channel plan). The second review gave three
-cases (second review, cases 1 to 3). The third review had only the
-specification and the changed plan of the comparator (kc_comparator datasheet,
-sections 1 to 3) and worked cases RC-1 to RC-12 on its schematic. Each finding
-names the row, test or run meant to cover it. An open finding has a row on the
-pending list.
+This table holds the findings of the reviews of the channel plan and of the
+project's own design runs. The first review read the channel plan and found
+DR-1 to DR-10 (Design review of the channel plan). A second review gave three
+cases (second review, cases 1 to 3). The review of the changed plan found
+DR-11 to DR-22 (Design review of the channel plan, review of the changed
+plan). Each finding names the row, test or run meant to cover it, and its
+state in this project. An open finding has a row on the pending list.
 
 2. Review of the channel plan
 -----------------------------
 
-The table lists each finding of the first review with its state in this
-project.
+The table lists each finding of the first review with its state.
 
 =====  ========  ==============================================  ===========================================  ====================
-ID     Severity  Fix in the plan                                 Row or test meant to cover it                State
+ID     Severity  Fix in the architecture                         Row or test meant to cover it                State
 =====  ========  ==============================================  ===========================================  ====================
 DR-1   high      Headroom on the decision path, 1 uA transient   comparator delay row at five corners,        open, delay row
-                 at slow_cold before layout                      sizing test of the 1 uA step at slow_cold    unmet
-DR-2   high      Decision referenced to a replica core           comparator offset row at five corners        met without
-                                                                                                              mismatch, RC-7
-DR-3   high      Stack ND and PD on a reference current, idle    follower_idle row, sizing test at five       met
-                 0.2 to 0.5 uA                                   corners
+                 at slow_cold before layout                      sizing test of the single pulse at           unmet
+                                                                 slow_cold
+DR-2   high      Decision referenced to a replica core           comparator offset row at five corners        met, 0.005 to
+                                                                                                              0.009 uA after
+                                                                                                              extraction
+DR-3   high      Stack on a reference current                    replaced by DR-11, follower_idle row of      met, 1.58 to
+                                                                 1.0 to 4.0 uA                                2.62 uA
 DR-4   high      Even number of inversions from Y to OUT         out_idle row, rising and falling delay       met
                                                                  reported apart
 DR-5   high      Delay timed at the pad, edges matched in order  counter and channel benches                  not built
-DR-6   medium    Mirror near 40/0.5, pulse charge budgeted       pulse row of the comparator (charge 0.51 fC  comparator part met
-                                                                 above a 3 uA trip), mirror pole in kc_rgc    on the schematic
+DR-6   medium    Mirror near 40/0.5, pulse charge budgeted       pulse row of the comparator (0.51 fC above   open, pulse row
+                                                                 a 3 uA trip), mirror pole in kc_rgc          unmet
 DR-7   high      Echo budgeted on the reflection                 alt_extra row                                not built
-DR-8   medium    Offset search wide enough for every sample      offset_sigma row, sweep of 40 uA each way    bench built, RC-7
-DR-9   medium    CI time table from measured runs                section 6 of this table                      measured
+DR-8   medium    Offset search wide enough for every sample      offset_sigma row, sweep of 40 uA each way    met, every sample
+                                                                                                              trips
+DR-9   medium    CI time table from measured runs                section 8 of this table                      measured
 DR-10  medium    Start-up path of kc_bias from VDD25             vce_startup row                              not built
 =====  ========  ==============================================  ===========================================  ====================
 
@@ -47,150 +48,204 @@ DR-10  medium    Start-up path of kc_bias from VDD25             vce_startup row
 ----------------
 
 The table lists the three cases of the second review and what each became.
+Each case was worked on the schematic of the comparator at all five corners
+with its own testbenches.
 
 ====  ==================================================  ==================================================================
 Case  Subject                                             Outcome
 ====  ==================================================  ==================================================================
-1     Gate nodes do not recover from a 100 uA pulse       Still open. The recovery row of the comparator runs eight pulses of
-      before the next photon                              72.5 uA and 7.25 uA at Y every 2 ns. It misses 4 of 8 on the
-                                                          schematic and 5 to 7 of 8 after extraction.
-2     The threshold DAC cannot trim the random offset     Not built yet. The trim of both signs is on the pending list.
-3     The counter accepts runt and narrow pulses          Handled in the comparator's benches, which count a pulse only when
-                                                          OUT falls below 0.2 VDD12 and then rises above 0.8 VDD12. The
-                                                          counter of the channel benches is not built and carries the rule
+1     Gate nodes do not recover from a 100 uA pulse       Still open and listed. The pull-up on GN from the replica (UA to
+      before the next photon                              UP) is built. The recovery row misses 4 of 8 pulses on the
+                                                          schematic, because the decision does not detect the 7.25 uA
+                                                          pulses at all (section 6). One 72.5 uA pulse gives one output
+                                                          pulse at every corner.
+2     The threshold DAC cannot trim the random offset     Not built yet. kc_trim is on the pending list.
+3     The counter accepts runt and narrow pulses          Already handled in the comparator's benches, which count a pulse
+                                                          only when OUT falls below 0.2 VDD12 and then rises above 0.8
+                                                          VDD12. The channel's counter is not built and carries the rule
                                                           on the pending list.
 ====  ==================================================  ==================================================================
 
-4. Review of the changed comparator plan
-----------------------------------------
+4. Review of the changed plan
+-----------------------------
 
-The changed plan takes the decision on Y against the replica's YR through a
-chain of resistor-loaded stages (kc_comparator datasheet, section 3.2). The
-review worked each case on the schematic at all five corners. The table lists
-its findings and their state after the damping string RD1 to RD6 was added.
-Figures after extraction come from signoff run signoff/comparator.toml.
+The table lists DR-11 to DR-22 with the row, test or run that covers each,
+and the state on the comparator of cells/kc_comparator.spice. Figures after
+extraction come from signoff run signoff/comparator.toml, figures on the
+schematic from signoff sim with --schematic at the five corners.
 
-=====  ========  ==================================================  ======================================================
-ID     Severity  Case and measured figure                            State and cover
-=====  ========  ==================================================  ======================================================
-RC-1   blocking  1 uA step. Falling delay 1.2 to 1.6 ns on the       Open. Row delay. After extraction 3.4 to 5.2 ns.
-                 schematic, over 1.2 ns at four corners.             Section 5 gives the analysis and the attempts.
-RC-2   blocking  A 30 ns input pulse of 1 uA gives a second output   Fixed by RD1 to RD6, 130 kohm from Y to YR. Row
-                 pulse about 10 ns after its end. The input loop     extra_edges is met at all five corners on the
-                 rings, with a Zin peak of 16.8 kohm at 71 MHz.      schematic and after extraction.
-RC-3   blocking  Sixteen 8 uA pulses every 2 ns. Only 1 or 2 are     Open. Row train_missed misses 16 of 16 after
-                 counted at every corner.                            extraction.
-RC-4   blocking  Alternating 100 uA and 10 uA pulses. Every 10 uA    Open. Row recovery_missed.
-                 pulse is missed.
-RC-5   blocking  One 100 uA pulse gives two output pulses.           Open. Covered by the recovery row only in part.
-RC-6   major     IREF moves by 11 mV while the core swings, and YR   Open. No row yet.
-                 follows by 6.8 mV, a trip shift of 1.5 to 2 uA.
-RC-7   blocking  With the kit's mismatch, 11 of 40 samples leave     Open. Stretch row offset_sigma prints 46.5 uA
-                 OUT high at every input, and the others spread      after extraction, samples without a trip counted as
-                 with 10.5 uA sigma.                                 99 uA.
-RC-8   major     The load drops change by 1.7 times over the         Open. No row. The sizing table prints the drops and
-                 corners, and stage 1 by more than two.              the tail headroom at every corner.
-RC-9   minor     OUT is high for 16 to 177 ns at start-up, before    Open. No row. The start-up bench of the channel is
-                 IREF arrives.                                       not built.
-RC-10  major     With mismatch at fast_hot the follower idle         Open. No row with mismatch on the idle current.
-                 reaches 0.548 uA, and 3 of 20 samples exceed
-                 0.5 uA.
-RC-11  minor     Static power at fast_hot is 0.204 mW at zero net    Open. The power row, taken at the 3 uA threshold as
-                 input.                                              the channel idles, reads 0.181 mW.
-RC-12  minor     Y sits at 0.455 to 0.627 V over the corners, not    Fixed in the datasheet's port table.
-                 at about 0.55 V.
-=====  ========  ==================================================  ======================================================
+=====  ========  ==============================================  ===========================================  ====================
+ID     Severity  Fix in the architecture                         Row or test meant to cover it                State
+=====  ========  ==============================================  ===========================================  ====================
+DR-11  blocking  Floating stack, inverter on MID                 headroom and headroom_gain rows, pulse,      stack built; margin
+                                                                 train and delay rows                         -0.031 V at
+                                                                                                              slow_cold, gain 19
+                                                                                                              or more; speed rows
+                                                                                                              open
+DR-12  high      Decision on MID against the replica's MID       offset row at five corners, 40-sample        met, 0.005 to
+                                                                 sigma                                        0.009 uA; sigma
+                                                                                                              1.57 uA schematic,
+                                                                                                              1.85 extracted
+DR-13  high      Recovery of the gate nodes after an overload    recovery row, alt_missed row                 open, 4 of 8 missed
+DR-14  high      20 fF at Y in the comparator's benches          every comparator bench (cy = 20f),           benches done;
+                                                                 capacitance of kc_rgc at Y                   kc_rgc not built
+DR-15  high      Regulated cascodes on both sinks                output conductance of kc_rgc, channel        not built
+                                                                 offset row
+DR-16  high      Trim of both signs, kc_trim                     kc_trim rows, offset_mc after trim           not built
+DR-17  medium    Counts only full swings held 100 ps             comparator train and recovery benches,       comparator benches
+                                                                 channel counter tests                        done; counter not
+                                                                                                              built
+DR-18  high      Headroom rules at -Ith and zero input           headroom bench at -3.5 uA and zero input     open at slow_cold,
+                                                                                                              as DR-11
+DR-19  high      Pull-up on GN from the replica's error          recovery row                                 built; row open
+DR-20  high      Sigma from the kit's coefficients, larger MT,   sizing code's sigma and its test against a   comparator part
+                 MS, MA, MB                                      16-sample run, channel offset_mc row         met, 1.56 uA
+                                                                                                              predicted at tt;
+                                                                                                              channel not built
+DR-21  medium    Sinks at 0.15 uS or less at X and Y levels      output conductance of kc_rgc                 not built
+DR-22  medium    Sink amplifiers on VDD12, gate voltages in      stress post script, comparator start-up      comparator met,
+                 every transient                                 rows, channel start-up bench                 1.30 V at most;
+                                                                                                              channel not built
+=====  ========  ==============================================  ===========================================  ====================
 
-The review also worked ten cases that held without mismatch. The trip lies
-within 46 nA and the idle current within 0.297 to 0.434 uA at all five
-corners, OUT is low at idle, the single pulse is counted once, and VDD12
-steps of 60 mV give no output edge.
+The follower idle row of the comparator reads 1.0 to 4.0 uA, because the
+floating stack sets the idle from IREF at 1.6 to 2.6 uA, where the first
+comparator's reference-limited stack gave 0.2 to 0.5 uA.
 
-The hand sizing predicts the same cause of RC-7. A
-threshold difference of one sigma between N2 and N2R, 15.3 mV, moves Y by
-13.8 mV against YR. The loop holds Y at 3 to 5 mV per uA, so the trip moves by
--23 to +3 uA. The sizing test compares this with a schematic run in which N2
-alone is shifted.
+5. Comparator study of the architecture
+---------------------------------------
 
-5. Delay and train rows out of reach
-------------------------------------
+The table repeats the best figure of each family that the architecture,
+section 2.7, records from the study before this work, with 100 fF at Y
+unless stated.
 
-5.1 Analysis
+=============================================================  =================  ==================  ===============
+Family                                                         1 uA delay         Train of 16         Trip over
+                                                                                                      corners
+=============================================================  =================  ==================  ===============
+Reference-limited inverter, decision on Y against a replica    1.24 to 1.59 ns    15 or 16 missed     within 0.05 uA
+Self-biased inverter, decision on GP against a replica         1.47 to 2.66 ns    16 missed           -0.26 to +0.19
+Self-biased inverter, mirrored follower currents               1.08 to 4.2 ns     16 missed           within 0.10 uA
+Published split-gate inverter                                  6.4 ns to no edge  16 missed           up to +2.45 uA
+Split-gate inverter with a replica servo, 30 fF at Y           no edge in 10 ns   16 missed           -0.03 to +0.20
+Floating stack, copy of the inverter as decision, 30 fF        0.64 to 2.19 ns    16 at slow_cold     -0.85 to -0.33
+Floating stack, copies on MID and MIDR, pair, 30 fF            0.54 to 1.40 ns    16 at slow_cold     -0.05 to +0.08
+Floating stack, Y-gated boosters, replica servo, 30 fF         0.58 to 2.11 ns    16 except fast_hot  -0.09 to -0.02
+Pair of copies with a replica-referenced pull-up, 30 fF        0.53 to 1.38 ns    16 at slow_cold     -0.05 to +0.08
+=============================================================  =================  ==================  ===============
+
+6. Delay, pulse, train and recovery rows out of reach
+-----------------------------------------------------
+
+6.1 Attempts
 ~~~~~~~~~~~~
 
-The follower idle current of 0.2 to 0.5 uA gives the followers a
-transconductance of only 15 to 30 uS at zero input. With 100 fF at Y the
-open-loop time constant is 3 to 7 ns. The loop through N2 lowers Zin to about
-4 kohm and so makes the input fast, but it acts as an inductance of
-tau2/(g a) in parallel with 100 fF and 1/g, where g is the follower
-transconductance, a the loop gain and tau2 the time constant at GP. The
-quality factor sqrt(C a/(g tau2)) is above one at every corner, which is the
-ringing of RC-2. A damped loop with the same Zin needs the pole at GP above
-about 770 MHz, which takes about 1.4 mS in N2, near 100 uA, against the 0.2 mW
-row. A 300 ps pulse 2.8 uA above the trip carries 0.51 fC above the trip, which
-lifts Y by about 5 mV, while Y sits 3 to 6 mV below the trip at the 3 uA
-threshold. So the single pulse is detected on the schematic with little
-margin, and a train is not, because Y does not fall far enough below the trip
-between pulses.
+Each attempt ran the comparator's testbenches on the schematic at all five
+corners with 20 fF at Y, in a prototype folder of this work that is not
+kept. The least detected peak is the smallest Gaussian peak of 300 ps FWHM
+on a 3 uA threshold that gives a full output pulse, on a grid of 2.6 to
+8 uA. The table lists the attempts in the order they were run.
 
-5.2 Attempts
+==========================================================  ===========  ============  ==============  ===========
+Attempt                                                     Power at     1 uA delay    Least detected  Trip over
+                                                            fast_hot                   peak            corners
+==========================================================  ===========  ============  ==============  ===========
+1. Starting point of the architecture, section 2.7          0.673 mW     0.59 to       4.2 to 5.2 uA,  -0.04 to
+                                                                         1.42 ns       8 at slow_cold  +0.13 uA
+2. Inverters and copies at L = 0.26 um and half width,      0.244 mW     1.25 to       6.6 to 8 uA,    -0.33 to
+   self-biased shunt on each copy, replica at half                       2.01 ns       none at         0 uA
+                                                                                       slow_cold
+3. PMOS tails of 41 uA with decoupling on every inverter    0.158 mW     1.56 to       none at any     -0.59 to
+   at L = 0.26 um                                                        3.28 ns       corner          -0.11 uA
+4. Other decisions after the core: the five-transistor      0.15 to      1.28 ns to    none at any     -0.41 to
+   pair into a matched common-source stage, a pair on       0.24 mW      no edge in    corner          +0.14 uA
+   MID with diode-loaded stages, three PMOS-input stages                 4 ns
+5. This design, cells/kc_comparator.spice                   0.181 mW     1.54 to       6.6 to 8 uA,    0.007 to
+                                                                         2.68 ns       none at         0.011 uA
+                                                                                       slow_cold
+==========================================================  ===========  ============  ==============  ===========
+
+Two further runs bound the problem. A pull-down on GP driven from MID
+against MIDR latches through PD, since GP falling pulls MID down. The input
+core alone, with an ideal comparator that switches 3 mV past MID against
+MIDR in place of the decision, detects a 3.6 to 4.0 uA peak at all five
+corners with 0.19 to 0.31 ns of delay at 0.17 mW, so the decision after the
+core is what misses.
+
+With 5 fF on each internal node, this design's delay grows to 2.42 ns at
+fast_hot and past 4 ns at slow_cold.
+
+6.2 Analysis
 ~~~~~~~~~~~~
 
-Each attempt was simulated on the schematic at tt or at all five corners with
-the project's testbenches (runs in the prototype folder of this work, not
-kept). The table lists the best figure of each.
+The mid-rail inverters of the core, the replica and the copies are
+self-biased, and their current follows VDD12 less both thresholds. From
+slow_cold to fast_hot it grows 12 times at L = 0.13 um (10.2 to 123 uA for
+4/2), 4.7 times at L = 0.26 um (18.6 to 87 uA) and 3.4 times at L = 0.5 um
+(16.5 to 56 uA), in single-inverter runs of the kit's models. The 0.2 mW row
+allows 159 uA at fast_hot. The reference, stack, followers, pair tail and
+pull-up take about 40 uA of it, so the four inverters carry 6 to 9 uA each at
+slow_cold. In the starting point, which spends 0.673 mW, the 1 uA step at
+slow_cold already takes 0.27 ns in the core, 0.47 ns in the copy, 0.28 ns in
+the pair and 0.33 ns in the output inverters.
 
-=====================================================  ========================  ====================================
-Attempt                                                Delay rise and fall       Trains and pulses
-=====================================================  ========================  ====================================
-Decision on GP against GPR, the plan of the first      GP crossed GPR 0.9 to     not run
-review                                                 1 ns after the step
-Decision on Y against YR, this design                  1.08 and 1.31 ns at tt    single pulse detected, 15 of 16
-                                                                                 train pulses missed
-Core devices at L = 0.13 um, GP damped by R and C,     1.06 to 1.90 ns at tt     14 or 15 of 16 missed
-Miller capacitance GP to Y, bypass GN to GP
-Resistive-feedback front end with a replica            2.1 to 2.4 ns             single pulse missed
-Common-gate front end at 20 uA, resistor load          1.47 and 2.60 ns at tt    single pulse missed
-Decision on the current of P1 through a mirror         4.6 to 11 ns              single pulse missed
-RD1 to RD6, 130 kohm from Y to YR                      1.09 and 1.33 ns at tt    removes the second output pulse
-=====================================================  ========================  ====================================
+Constant-current stages do not avoid this at 1.14 V. MID and the copies'
+outputs sit at 0.53 to 0.57 V at slow_cold, which leaves 0.01 to 0.07 V on
+the tail of an NMOS pair driven from them, and a PMOS pair has the same
+shortage at the top. Tails on the self-biased inverters move their trip
+point at tt and at the fast corners, so the copies saturate, as attempt 3
+shows.
 
-5.3 Parasitics of the layout
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+After layout the decision nodes carry 28 to 49 fF (MID 49 fF, E 40 fF, DR
+36 fF, A 28 fF in the extracted netlist of kc_comparator). The delay then
+grows to 7.19 to 9.64 ns, and at slow_cold and sf_hot_low OUT gives no edge
+within the bench's 10 ns window.
 
-The extracted delay at tt was 3.05 ns rising and 3.92 ns falling before RD1
-to RD6 were added. Removing the extracted capacitance of one group of nets at
-a time shows where it goes. The table lists the delays at tt with each group
-removed.
+The rows therefore stay open with their best figures. Meeting them needs a
+change of the comparator's share of the channel's power or of its decision
+stage, which is a change of the architecture and goes to review first.
 
-=============================  ================  ================
-Group removed                  Rising delay      Falling delay
-=============================  ================  ================
-none                           3.05 ns           3.92 ns
-S1A to S4B, the chain          1.67 ns           2.20 ns
-GP, GN, MID and the replica's  3.04 ns           3.62 ns
-Y and YR                       2.83 ns           3.43 ns
-DEC, M7, OUTB and OUT          2.35 ns           3.08 ns
-T2 to T5 and NB                2.92 ns           3.62 ns
-=============================  ================  ================
+7. Findings on the first comparator
+-----------------------------------
 
-The resistor-loaded chain carries 10 to 16 fF per node after layout, against
-a few fF in the schematic, and its rhigh loads of 20 to 33 kohm make each
-stage three to four times slower.
+The first comparator took its decision on Y against the replica's YR
+through rhigh-loaded stages. Its review findings RC-1 to RC-12 concerned
+that circuit, which this design replaces. The table lists what each became.
 
-6. CI time
+=====  =========================================  ===============================================================
+ID     Subject                                    State on the present comparator
+=====  =========================================  ===============================================================
+RC-1   Falling delay over 1.2 ns                  Open as the delay row (section 6).
+RC-2   Second output pulse after a long input     Met. Row extra_edges reads 0 at all five corners after
+                                                  extraction.
+RC-3   Train pulses not counted                   Open as the train row.
+RC-4   10 uA pulses after 100 uA pulses missed    Open as the recovery row.
+RC-5   One 100 uA pulse gives two output pulses   Met on the schematic. One 72.5 uA pulse gives one rising edge at
+                                                  every corner.
+RC-6   IREF moved by the core's swing             No longer applies. The decision does not use Y against YR.
+RC-7   Trip sigma of 10.5 uA and untripped        Met. Every sample trips. The sigma is 1.57 uA on the schematic
+       samples                                    and 1.85 uA after extraction, 40 samples.
+RC-8   Load drops of the rhigh chain              No longer applies. The decision has transistor loads.
+RC-9   OUT high at start-up before IREF           Met. Row startup_settle reads 0.027 to 0.040 us after
+                                                  extraction.
+RC-10  Follower idle past 0.5 uA with mismatch    Listed. The follower idle is not run with mismatch.
+RC-11  Static power at zero net input             Listed. 0.2046 mW at fast_hot on the schematic with zero net
+                                                  input, 0.1814 mW at the 3 uA threshold.
+RC-12  Y's idle level                             Y sits at 0.54 to 0.58 V over the corners in the sizing table.
+=====  =========================================  ===============================================================
+
+8. CI time
 ----------
 
-The table lists the times that one run of .ci/run printed on a clean clone
-with two cores and an empty HOME, at commit 6340091 of this work. The bench
-tests added later take about 5 s more.
+The table lists the times of one run of .ci/run on a clean clone with an
+empty HOME, at the commit that introduced this design.
 
 =====================================  ==========
 Step                                   Time
 =====================================  ==========
-Python environment, tests and layouts  about 2.5 min
-signoff run of the primitives          6 s
-signoff run of the comparator          120 s
-signoff run of the channel             under 1 s
-Whole CI run                           284 s
+Python environment, tests and layouts  CI_TESTS
+signoff run of the primitives          CI_PRIMITIVES
+signoff run of the comparator          CI_COMPARATOR
+signoff run of the channel             CI_CHANNEL
+Whole CI run                           CI_WHOLE
 =====================================  ==========

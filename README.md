@@ -43,7 +43,7 @@ that is not signed off yet.
 | Cell | Configuration | State |
 |------|---------------|-------|
 | Primitive test cells | signoff/primitives.toml | DRC and LVS clean, characterisation benches not written |
-| kc_comparator        | signoff/comparator.toml | DRC and LVS clean; offset, idle, power and OUT-at-idle rows met after extraction; delay, pulse, recovery and train rows open |
+| kc_comparator        | signoff/comparator.toml | Floating-stack core with replica decision; DRC and LVS clean; offset, idle, power, OUT-at-idle and start-up rows met after extraction; delay, pulse, recovery, train, headroom and area rows open |
 | kc_channel           | signoff/channel.toml    | specification only, no schematic or layout |
 
 ## 4. Repository
@@ -66,10 +66,12 @@ with their cover are in doc/design_review.rst.
 ## 5. Hand sizing
 
 `build/venv/bin/python -m kristalcells.sizing.comparator` prints the hand
-sizing of the comparator at the five corners: idle current, Zin open and
-closed loop, loop gain, gate swing, headroom of every device on the decision
-path and the offset. The tests compare it with .op and .ac of the schematic
-at tt.
+sizing of the comparator at the five corners: stack and follower idle
+current, node levels, the gain from Y to MID, Zin open and closed loop, the
+swing of MID per uA, the worst headroom margin, the static power and the
+trip sigma from the kit's mismatch coefficients. The tests compare it with
+.op and .ac of the schematic at tt, with the headroom and power benches and
+with 16 samples of the kit's mismatch.
 
 The files signoff/corners.toml, signoff/channel.limits.toml and
 signoff/dac.limits.toml are locked copies of the specification. They are
