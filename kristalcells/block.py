@@ -83,13 +83,9 @@ class Block:
         below = [placed for placed in self.placed if placed.column == column]
         bottom = self._tops[column] + (gap if below else 0)
         origin = (-x1 if column == "left" else -x0, bottom - y0)
-        reference = gdstk.Reference(primitive.cell, (origin[0] / 1000, origin[1] / 1000))
-        self.cell.add(reference)
-        rails = {net: [(layer, tuple(_nm(value) for value in box)) for layer, box in boxes]
-                 for net, boxes in primitive.rails.items()}
-        rails = {net: [(layer, (bx0 + origin[0], by0 + origin[1], bx1 + origin[0], by1 + origin[1]))
-                       for layer, (bx0, by0, bx1, by1) in boxes] for net, boxes in rails.items()}
-        self.placed.append(Placed(primitive, origin, rails, column, reference))
+        rails = primitive.place(self.cell, (origin[0] / 1000, origin[1] / 1000))
+        rails = {net: [(layer, tuple(_nm(value) for value in box)) for layer, box in boxes] for net, boxes in rails.items()}
+        self.placed.append(Placed(primitive, origin, rails, column, self.cell.references[-1]))
         self._tops[column] = bottom + _nm(primitive.bbox[3]) - y0
         return self.placed[-1]
 
