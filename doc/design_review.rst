@@ -238,14 +238,16 @@ RC-12  Y's idle level                             Y sits at 0.54 to 0.58 V over 
 ----------
 
 The table lists the times of one run of .ci/run on a clean clone with an
-empty HOME, at the commit that introduced this design.
+empty HOME, at commit 4649709 of this work, on a machine with 8 cores. On
+the 2 cores of CI the sign-off runs take longer, since signoff runs its
+tools side by side.
 
 =====================================  ==========
 Step                                   Time
 =====================================  ==========
-Python environment, tests and layouts  CI_TESTS
-signoff run of the primitives          CI_PRIMITIVES
-signoff run of the comparator          CI_COMPARATOR
-signoff run of the channel             CI_CHANNEL
-Whole CI run                           CI_WHOLE
+Python environment, tests and layouts  174 s
+signoff run of the primitives          6 s
+signoff run of the comparator          110 s
+signoff run of the channel             under 1 s
+Whole CI run                           290 s
 =====================================  ==========
