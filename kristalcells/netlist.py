@@ -36,8 +36,10 @@ class Device:
         return int(self.params.get("ng", "1"))
 
 
-def subcircuit(text, cell):
-    """(ports, [Device]) of the subcircuit cell, with continuation lines joined. Names lose their X."""
+def subcircuit(text, cell, cells=None):
+    """(ports, [Device]) of the subcircuit cell, with continuation lines joined. Names lose their X.
+    cells maps the library's own subcircuits that the cell may place to their node counts."""
+    terminals = {**TERMINALS, **{name.lower(): count for name, count in (cells or {}).items()}}
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
@@ -58,10 +60,10 @@ def subcircuit(text, cell):
             raise ParameterError("netlist", f"{words[0]} in {cell} is no subcircuit instance of a kit device")
         positional = [word for word in words if "=" not in word]
         model = positional[-1].lower()
-        if model not in TERMINALS:
+        if model not in terminals:
             raise ParameterError("netlist", f"{words[0]} in {cell} is a {positional[-1]}, which no cell of this library holds")
-        if len(positional) - 2 != TERMINALS[model]:
-            raise ParameterError("netlist", f"{words[0]} in {cell} has {len(positional) - 2} nodes, not {TERMINALS[model]}")
+        if len(positional) - 2 != terminals[model]:
+            raise ParameterError("netlist", f"{words[0]} in {cell} has {len(positional) - 2} nodes, not {terminals[model]}")
         params = dict(word.lower().split("=", 1) for word in words if "=" in word)
         if "m" in params:
             raise ParameterError("netlist", f"{words[0]} in {cell} has m=, which ngspice can drop; repeat the instance")

@@ -67,3 +67,22 @@ def test_garbled_length_fails():
 def test_missing_file_fails(tmp_path):
     with pytest.raises(ParameterError, match="does not exist"):
         netlist.read(tmp_path / "none.spice", "kc_test")
+
+
+def test_own_subcircuit_is_read_when_named():
+    text = CELL.replace(".ends kc_test", "XS1  A B VSS kc_part\n.ends kc_test")
+    _, found = netlist.subcircuit(text, "kc_test", cells={"kc_part": 3})
+    assert found[-1].model == "kc_part"
+    assert found[-1].nets == ("A", "B", "VSS")
+
+
+def test_own_subcircuit_fails_when_not_named():
+    text = CELL.replace(".ends kc_test", "XS1  A B VSS kc_part\n.ends kc_test")
+    with pytest.raises(ParameterError, match="no cell of this library"):
+        netlist.subcircuit(text, "kc_test")
+
+
+def test_own_subcircuit_with_a_missing_node_fails():
+    text = CELL.replace(".ends kc_test", "XS1  A B kc_part\n.ends kc_test")
+    with pytest.raises(ParameterError, match="2 nodes, not 3"):
+        netlist.subcircuit(text, "kc_test", cells={"kc_part": 3})
