@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 VENV    := build/venv
 PY      := $(VENV)/bin/python
-CONFIGS := primitives comparator channel
+CONFIGS := primitives comparator rgc channel
 
 export PDK          := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
