@@ -70,7 +70,7 @@ Case  Subject                                             Outcome
 -----------------------------
 
 The table lists DR-11 to DR-22 with the row, test or run that covers each,
-and the state on the comparator of cells/kc_comparator.spice. Figures after
+and the state on the comparator, the buffer and the sinks. Figures after
 extraction come from signoff run signoff/comparator.toml, figures on the
 schematic from signoff sim with --schematic at the five corners.
 
@@ -88,9 +88,14 @@ DR-12  high      Decision on MID against the replica's MID       offset row at f
                                                                                                               1.85 extracted
 DR-13  high      Recovery of the gate nodes after an overload    recovery row, alt_missed row                 open, 4 of 8 missed
 DR-14  high      20 fF at Y in the comparator's benches          every comparator bench (cy = 20f),           benches done;
-                                                                 capacitance of kc_rgc at Y                   kc_rgc not built
-DR-15  high      Regulated cascodes on both sinks                output conductance of kc_rgc, channel        not built
-                                                                 offset row
+                                                                 cap_y row of kc_rgc at Y                     cap_y open, 21.9
+                                                                                                              to 24.8 fF on the
+                                                                                                              schematic
+DR-15  high      Regulated cascodes on both sinks                sink_y and sink_x rows of kc_sink, channel   sinks met on the
+                                                                 offset row                                   schematic, 0.145 uS
+                                                                                                              or less; channel
+                                                                                                              offset bench not
+                                                                                                              written
 DR-16  high      Trim of both signs, kc_trim                     kc_trim rows, offset_mc after trim           not built
 DR-17  medium    Counts only full swings held 100 ps             comparator train and recovery benches,       comparator benches
                                                                  channel counter tests                        done; counter not
@@ -98,14 +103,20 @@ DR-17  medium    Counts only full swings held 100 ps             comparator trai
 DR-18  high      Headroom rules at -Ith and zero input           headroom bench at -3.5 uA and zero input     open at slow_cold,
                                                                                                               as DR-11
 DR-19  high      Pull-up on GN from the replica's error          recovery row                                 built; row open
-DR-20  high      Sigma from the kit's coefficients, larger MT,   sizing code's sigma and its test against a   comparator part
-                 MS, MA, MB                                      16-sample run, channel offset_mc row         met, 1.56 uA
-                                                                                                              predicted at tt;
-                                                                                                              channel not built
-DR-21  medium    Sinks at 0.15 uS or less at X and Y levels      output conductance of kc_rgc                 not built
-DR-22  medium    Sink amplifiers on VDD12, gate voltages in      stress post script, comparator start-up      comparator met,
-                 every transient                                 rows, channel start-up bench                 1.30 V at most;
-                                                                                                              channel not built
+DR-20  high      Sigma from the kit's coefficients, larger MT,   sizing code's sigma and its test against a   comparator 1.56 uA
+                 MS, MA, MB                                      16-sample run, channel offset_mc row         predicted at tt;
+                                                                                                              buffer 2.06 uA
+                                                                                                              predicted, 2.38 uA
+                                                                                                              in 40 samples;
+                                                                                                              offset_mc bench not
+                                                                                                              written
+DR-21  medium    Sinks at 0.15 uS or less at X and Y levels      sink_y and sink_x rows of kc_sink            met on the
+                                                                                                              schematic
+DR-22  medium    Sink amplifiers on VDD12, gate voltages in      stress post script, comparator start-up      sink amplifiers on
+                 every transient                                 rows, channel start-up bench                 VDD12; comparator
+                                                                                                              1.30 V at most;
+                                                                                                              channel start-up
+                                                                                                              bench not written
 =====  ========  ==============================================  ===========================================  ====================
 
 The follower idle row of the comparator reads 1.0 to 4.0 uA, because the
@@ -234,7 +245,38 @@ RC-11  Static power at zero net input             Listed. 0.2046 mW at fast_hot 
 RC-12  Y's idle level                             Y sits at 0.54 to 0.58 V over the corners in the sizing table.
 =====  =========================================  ===============================================================
 
-8. CI time
+8. Findings on the buffer
+-------------------------
+
+The findings below came up while the buffer kc_rgc, its sink kc_sink and the
+bias kc_bias were proved on the schematic. Each names its fate. The figures
+come from signoff sim with --schematic and from .ac runs of the same decks
+at tt. The RGC buffer datasheet gives the detail.
+
+=====  ===============================================  ===============================================================
+No.    Finding                                          Fate
+=====  ===============================================  ===============================================================
+B-1    The bias lines followed the input current, VBC   Each line is held by about 0.6 pF of cap_cmim to VDD25 or VSS,
+       by 1.1 to 1.3 kV per ampere between 0.5 and      as the architecture, section 2.3, asks. The largest channel Zin
+       1 GHz                                            up to 1 GHz fell from 51.4 to 49.5 ohm at tt
+B-2    The fast regulation loop made the sink at Y      The amplifier output is held by about 100 fF. The sink is
+       active, down to -23 uS from 3 to 400 MHz         passive from 100 kHz to 10 GHz at tt, fast_hot and slow_cold
+B-3    With the sink passive, node S behind MK adds     Six sink sizings tried, none meets both the 15 fF row and the
+       about 9 fF at Y through MK's gds over gm         0.15 uS rows. cap_y stays open at 21.9 to 24.8 fF
+B-4    The cascode replica's sink S2 has only VBC,      The mirror then gives -0.27 uA at slow_cold, the largest
+       0.36 V at tt, across it                          buffer offset, inside the channel's 0.5 uA offset row. Kept,
+                                                        and the hand sizing models it
+B-5    The kit varies each device's length by 2 or      This term does not shrink with area, so the buffer's sigma is
+       3 nm whatever its area                           2.38 uA in 40 samples at tt, not the architecture's 1.5 uA.
+                                                        Longer MA and MB would lower it, not done
+B-6    The hand echo at slow_cold is 2.89 uA against    Below the 3.5 uA threshold. The channel's train benches judge
+       the 2.5 uA budget of the architecture,           it and are not written
+       section 2.6
+B-7    The fault q1_emitters_cut is not caught, Zin     Kept as a fault and listed in signoff/pending, as the
+       moves by under 1 ohm                             architecture, section 7.2, foresees
+=====  ===============================================  ===============================================================
+
+9. CI time
 ----------
 
 The table lists the times of one run of .ci/run on a clean clone with an

@@ -44,7 +44,8 @@ that is not signed off yet.
 |------|---------------|-------|
 | Primitive test cells | signoff/primitives.toml | DRC and LVS clean, characterisation benches not written |
 | kc_comparator        | signoff/comparator.toml | Floating-stack core with replica decision; DRC and LVS clean; offset, idle, power, OUT-at-idle and start-up rows met after extraction; delay, pulse, recovery, train, headroom and area rows open |
-| kc_channel           | signoff/channel.toml    | specification only, no schematic or layout |
+| kc_rgc, kc_sink, kc_bias | signoff/rgc.toml    | RGC buffer, regulated sinks and bias on the schematic; sink rows met, capacitance at Y open; no layout |
+| kc_channel           | signoff/channel.toml    | Schematic of bias, buffer and comparator; Zin, power and OUT-at-idle rows met on the schematic; no layout, train, delay and offset benches not written |
 
 ## 4. Repository
 
@@ -60,8 +61,9 @@ The folders are listed below.
 | tests/        | pytest, with tests/cases for own inputs and tests/faults for planted faults |
 | doc/          | Datasheets and the design review table |
 
-The datasheet of the comparator is doc/comparator.rst, and the review findings
-with their cover are in doc/design_review.rst.
+The datasheets of the comparator and of the buffer are doc/comparator.rst and
+doc/rgc.rst, and the review findings with their cover are in
+doc/design_review.rst.
 
 ## 5. Hand sizing
 
@@ -72,6 +74,14 @@ swing of MID per uA, the worst headroom margin, the static power and the
 trip sigma from the kit's mismatch coefficients. The tests compare it with
 .op and .ac of the schematic at tt, with the headroom and power benches and
 with 16 samples of the kit's mismatch.
+
+`build/venv/bin/python -m kristalcells.sizing.rgc` prints the hand sizing of
+the buffer with its bias at the five corners: collector currents, Zin at DC
+and its inductance, the magnitude of Zin with the pad, the echo of a 100 uA
+pulse, the Vce of each npn13G2, the worst headroom margin, the mirror pole,
+the capacitance at Y, the sinks' conductance, the offset, its sigma and the
+power. The tests compare it with .op and .ac of the schematics at tt, with the
+buffer, sink and offset benches and with 16 samples of the kit's mismatch.
 
 The files signoff/corners.toml, signoff/channel.limits.toml and
 signoff/dac.limits.toml are locked copies of the specification. They are
