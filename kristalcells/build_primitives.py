@@ -10,7 +10,10 @@ import gdstk
 
 from . import pcell, pdk, routing
 from .primitives import guard_ring, mos_row
+from .primitives.mos_pair import mos_mirror, mos_pair
+from .primitives.npn_array import npn_array
 from .primitives.rppd_string import rppd_string
+from .primitives.shielded_route import shielded_route
 from .primitives.guard_ring import ring_metal_sides
 from .primitives.primitive import Primitive, device_shapes, loaded, um_box, write
 
@@ -60,23 +63,40 @@ def ring_around_device(name, kind, device, net, build=None):
     return write(primitive, build)
 
 
-PAIR   = {"A": ("DA", "GA", "S"), "B": ("DB", "GB", "S")}
-MIRROR = {"A": ("IN", "IN", "VSS"), "B": ("OUT", "IN", "VSS")}
+MIRROR  = {"A": ("IN", "IN", "VSS"), "B": ("OUT", "IN", "VSS")}
+MATCHED = {"A": ("C", "B", "EA"), "B": ("C", "B", "EB"), "C": ("C", "B", "EC")}
+RATIO   = {"A": ("CA", "B", "EA"), "B": ("CB", "B", "EB")}
 
 # Each test cell, as the keyword arguments of its primitive
 TEST_CELLS = {
-    "kc_nmos_pair_abba":   (mos_row, dict(device="sg13_lv_nmos", length=0.5, finger_width=1.0, fingers=2,
-                                          pattern="ABBA", devices=PAIR, body="VSS")),
-    "kc_nmos_mirror_abba": (mos_row, dict(device="sg13_lv_nmos", length=1.0, finger_width=0.5, fingers=1,
-                                          pattern="ABBA", devices=MIRROR, body="VSS")),
-    "kc_pmos_pair_abab":   (mos_row, dict(device="sg13_lv_pmos", length=0.13, finger_width=2.0, fingers=2,
-                                          pattern="ABAB", devices=PAIR, body="VDD")),
-    "kc_pmos_pair_tied":   (mos_row, dict(device="sg13_lv_pmos", length=0.3, finger_width=0.75, fingers=2,
-                                          pattern="ABBA", devices=PAIR, body="S")),
+    "kc_nmos_pair_abba":      (mos_pair, dict(device="sg13_lv_nmos", length=0.5, finger_width=1.0, fingers=2,
+                                              pattern="ABBA", body="VSS")),
+    "kc_nmos_mirror_abba":    (mos_row, dict(device="sg13_lv_nmos", length=1.0, finger_width=0.5, fingers=1,
+                                             pattern="ABBA", devices=MIRROR, body="VSS")),
+    "kc_pmos_pair_abab":      (mos_pair, dict(device="sg13_lv_pmos", length=0.13, finger_width=2.0, fingers=2,
+                                              pattern="ABAB", body="VDD")),
+    "kc_pmos_pair_tied":      (mos_pair, dict(device="sg13_lv_pmos", length=0.3, finger_width=0.75, fingers=2,
+                                              pattern="ABBA", body="S")),
+    "kc_hv_nmos_pair_abba":   (mos_pair, dict(device="sg13_hv_nmos", length=0.45, finger_width=1.0, fingers=2,
+                                              pattern="ABBA", body="VSS")),
+    "kc_hv_pmos_pair_abab":   (mos_pair, dict(device="sg13_hv_pmos", length=0.5, finger_width=2.0, fingers=2,
+                                              pattern="ABAB", body="VDD")),
+    "kc_nmos_mirror_1to4":    (mos_mirror, dict(device="sg13_lv_nmos", length=1.0, finger_width=0.5, fingers=2,
+                                                ratio=(1, 4))),
+    "kc_hv_pmos_mirror_2to3": (mos_mirror, dict(device="sg13_hv_pmos", length=1.0, finger_width=1.0, fingers=2,
+                                                ratio=(2, 3))),
     "kc_rhigh_loads":      (rppd_string, dict(segments=[(9.5, "VDD", "OUTA"), (9.5, "VDD", "OUTB")], device="rhigh",
                                               width=0.5, body="VSS")),
     "kc_rhigh_series":     (rppd_string, dict(segments=[(4.0, "A", "N1"), (4.0, "N2", "N1"), (4.0, "N2", "B")],
                                               device="rhigh", width=1.0, body="VSS", internal=("N1", "N2"))),
+    "kc_rppd_series":      (rppd_string, dict(segments=[(2.0, "A", "N1"), (2.0, "N2", "N1"), (2.0, "N2", "B")],
+                                              device="rppd", width=0.5, body="VSS", internal=("N1", "N2"))),
+    "kc_rppd_parallel":    (rppd_string, dict(segments=[(6.0, "A", "B"), (6.0, "A", "B")], device="rppd",
+                                              width=1.0, body="VSS")),
+    "kc_npn_array_single": (npn_array, dict(devices=MATCHED, emitters=1, body="VSS")),
+    "kc_npn_array_multi":  (npn_array, dict(devices=RATIO, emitters={"A": 4, "B": 1}, body="VSS")),
+    "kc_shield_m3":        (shielded_route, dict(length=20.0, layer="Metal3")),
+    "kc_shield_m2_wide":   (shielded_route, dict(length=40.0, layer="Metal2", width=0.5, gap=0.5, side_width=0.5)),
     "kc_ptap_ring":        (ring_around_device, dict(kind="ptap", device="sg13_lv_nmos", net="VSS")),
     "kc_ntap_ring":        (ring_around_device, dict(kind="ntap", device="sg13_lv_pmos", net="VDD")),
 }

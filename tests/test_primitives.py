@@ -205,7 +205,8 @@ ROW = dict(device="sg13_lv_nmos", length=0.13, finger_width=1.0, fingers=2, patt
     (dict(fingers=0), "fingers", "1 or more"),
     (dict(pattern="ABCA"), "pattern", "C name no device"),
     (dict(devices={**PAIR, "C": ("DC", "GC", "S")}), "devices", "not in the pattern"),
-    (dict(device="sg13_hv_nmos"), "device", "no row device"),
+    (dict(device="rfnmos"), "device", "no row device"),
+    (dict(device="sg13_hv_nmos"), "length", "below the kit's minimum"),
     (dict(kit="nokit"), "kit", "nokit"),
     (dict(body="V SS"), "body", "not a name"),
 ])

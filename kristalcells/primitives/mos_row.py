@@ -23,13 +23,14 @@ class RowDevice:
     implant:  str | None
     well:     bool
     ring:     str
+    thick:    bool = False
 
 
-# The hv devices join this table once the row keeps the ThickGateOx clearances (TGO.a to TGO.f) and
-# the 3.3 V gate spacing (Gat.b1).
 ROW_DEVICES = {
     "sg13_lv_nmos": RowDevice("sg13_lv_nmos", None,  False, "ptap"),
     "sg13_lv_pmos": RowDevice("sg13_lv_pmos", "pSD", True,  "ntap"),
+    "sg13_hv_nmos": RowDevice("sg13_hv_nmos", None,  False, "ptap", thick=True),
+    "sg13_hv_pmos": RowDevice("sg13_hv_pmos", "pSD", True,  "ntap", thick=True),
 }
 
 # ----------------------------------------------------------------------------
@@ -132,7 +133,8 @@ def _check_breaks(units, breaks, fingers, pattern):
 # ----------------------------------------------------------------------------
 
 def mos_row(name, device="sg13_lv_nmos", length=0.13, finger_width=1.0, fingers=2, pattern="AB",
-            devices=None, body="VSS", dummies=1, ring=True, kit=pdk.KIT, build=None, cache=None):
+            devices=None, body="VSS", dummies=1, ring=True, rail_order=(), outer_body_rail=False, kit=pdk.KIT,
+            build=None, cache=None):
     """A row of MOS fingers, one unit of `fingers` fingers for each pattern letter, with dummies at both ends.
 
     devices maps each pattern letter to its (drain, gate, source) nets. Every net gets a Metal2 rail. The body
@@ -184,8 +186,16 @@ def mos_row(name, device="sg13_lv_nmos", length=0.13, finger_width=1.0, fingers=
             current = [right]
     islands.append(current)
 
+    if outer_body_rail and not ring:
+        raise ParameterError("outer_body_rail", "an outer body rail is tied through the ring, and the row has none")
+    strip_nets = {net for unit in units for net in (unit.nets.drain, unit.nets.source)} | {body}
+    for net in rail_order:
+        if net not in strip_nets:
+            raise ParameterError("rail_order", f"{net} is no source, drain or body net of the row")
+
     cell = gdstk.Cell(name)
-    drawing = _draw(cell, kind, islands, finger_nm, length_nm, body, ring, kit, cache)
+    drawing = _draw(cell, kind, islands, finger_nm, length_nm, body, ring, tuple(rail_order), outer_body_rail, kit,
+                    cache)
 
     spice = _spice(name, device, devices, pattern, fingers, finger_nm, length_nm, body, drawing["ports"])
     (x0, y0), (x1, y1) = cell.bounding_box()
@@ -194,7 +204,7 @@ def mos_row(name, device="sg13_lv_nmos", length=0.13, finger_width=1.0, fingers=
     return write(primitive, build)
 
 
-def _draw(cell, kind, islands, finger_nm, length_nm, body, ring, kit, cache):
+def _draw(cell, kind, islands, finger_nm, length_nm, body, ring, rail_order, outer_body_rail, kit, cache):
     requests = [(kind.model, {"w": f"{finger_nm * sum(unit.fingers for unit in island)}n", "l": f"{length_nm}n",
                               "ng": str(sum(unit.fingers for unit in island))}) for island in islands]
     device_cells = pcell.device_cells(requests, kit, cache)
@@ -272,9 +282,13 @@ def _draw(cell, kind, islands, finger_nm, length_nm, body, ring, kit, cache):
     strip_nets = list(dict.fromkeys(strip["net"] for strip in strips if strip["net"] != body))
     if ring or any(strip["net"] == body for strip in strips):
         strip_nets.append(body)
+    strip_nets.sort(key=lambda net: rail_order.index(net) if net in rail_order else len(rail_order))
     pitch = RAIL_WIDTH + RAIL_SPACE
     gate_rail = {net: pad_top + FIRST_RAIL_GAP + index * pitch for index, net in enumerate(gate_nets)}
     strip_rail = {net: bottom - FIRST_RAIL_GAP - RAIL_WIDTH - index * pitch for index, net in enumerate(strip_nets)}
+
+    # A second body rail outside the last one gives the last drain rail a grounded neighbour too
+    outer_rails = [(body, min(strip_rail.values()) - pitch)] if outer_body_rail else []
 
     def via1(centre_x, rail_bottom):
         rail_via(cell, centre_x, rail_bottom, kit)
@@ -306,9 +320,18 @@ def _draw(cell, kind, islands, finger_nm, length_nm, body, ring, kit, cache):
         box_nm(cell, kind.implant, activ[0][0] - enclosure, min(box[1] for box in activ) - gate_enclosure,
              activ[-1][2] + enclosure, max(box[3] for box in activ) + gate_enclosure)
 
+    # Thick oxide over the row's diffusion and every gate head, a hv row's only
+    thick = None
+    if kind.thick:
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        grow = max(pdk.rule("TGO_a", kit), pdk.rule("TGO_c", kit))
+        thick = (pdk.snap_nm(x0 * 1000, kit) - grow, min(box[1] for box in activ) - grow,
+                 pdk.snap_nm(x1 * 1000, kit) + grow, max(pad_top, contact_bottom + contact + poly_enclosure) + grow)
+        box_nm(cell, "ThickGateOx", *thick)
+
     # Everything but the rails, whose ends follow the ring
     (x0, _), (x1, _) = cell.bounding_box()
-    lowest = min(strip_rail.values())
+    lowest = min([*strip_rail.values(), *(bottom for _, bottom in outer_rails)])
     highest = max(gate_rail.values()) + RAIL_WIDTH if gate_rail else pad_top
     content = (pdk.snap_nm(x0 * 1000, kit), lowest, pdk.snap_nm(x1 * 1000, kit), highest)
 
@@ -317,6 +340,11 @@ def _draw(cell, kind, islands, finger_nm, length_nm, body, ring, kit, cache):
         # The ring's implant keeps the kit's space from the row's gates (pSD.j), and its Metal1 the metal space.
         clearance = max(pdk.rule("pSD_j", kit) + pdk.rule("pSD_c1", kit), pdk.rule("M1_b", kit))
         region = (content[0] - clearance, content[1] - clearance, content[2] + clearance, content[3] + clearance)
+        if thick:
+            # The ring's diffusion keeps the space from thick oxide that TGO.b asks of Activ outside it
+            space = pdk.rule("TGO_b", kit)
+            region = (min(region[0], thick[0] - space), min(region[1], thick[1] - space),
+                      max(region[2], thick[2] + space), max(region[3], thick[3] + space))
         drawn = draw_ring(cell, kind.ring, region, body, well=True, kit=kit)
         rings.append(drawn)
         rail_left, rail_right = round(drawn.outer[0] * 1000), round(drawn.outer[2] * 1000)
@@ -329,9 +357,10 @@ def _draw(cell, kind, islands, finger_nm, length_nm, body, ring, kit, cache):
                  content[2] + grow, max(box[3] for box in activ) + grow)
 
     ports = list(dict.fromkeys([*gate_nets, *strip_nets]))
-    rails = draw_rails(cell, [*strip_rail.items(), *gate_rail.items()], rail_left, rail_right, ports, kit)
+    rails = draw_rails(cell, [*strip_rail.items(), *outer_rails, *gate_rail.items()], rail_left, rail_right, ports, kit)
     for centre in side_centres:
-        via1(centre, strip_rail[body])
+        for rail in [strip_rail[body], *(bottom for _, bottom in outer_rails)]:
+            via1(centre, rail)
     return {"rails": rails, "rings": rings, "ports": ports}
 
 

@@ -46,6 +46,7 @@ class Primitive:
     spice: str
     rings: list = dataclasses.field(default_factory=list)
     ports: list = dataclasses.field(default_factory=list)
+    shields: list = dataclasses.field(default_factory=list)
 
     def place(self, cell, origin=(0, 0)):
         """Places the primitive in a block's cell and returns its rails moved with it."""
@@ -132,6 +133,7 @@ def write(primitive, build=None):
         "ports": primitive.ports,
         "rails": {net: [[layer, list(box)] for layer, box in rails] for net, rails in primitive.rails.items()},
         "rings": [ring.manifest() for ring in primitive.rings],
+        "shields": primitive.shields,
     }
     (build / "manifest" / f"{primitive.name}.json").write_text(json.dumps(manifest, indent=1) + "\n")
     return primitive

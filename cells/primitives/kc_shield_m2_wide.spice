@@ -1,0 +1,7 @@
+* ============================================================================
+* kc_shield_m2_wide.spice  Shielded route ending on an antenna diode
+* ============================================================================
+
+.subckt kc_shield_m2_wide SIG VSS
+XD1 VSS SIG dantenna w=0.78u l=0.78u
+.ends kc_shield_m2_wide
