@@ -10,7 +10,7 @@ CONFIGS := primitives comparator rgc channel
 export PDK          := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all venv layouts signoff test clean
+.PHONY: all venv layouts check-layout signoff test clean
 
 all: layouts
 
@@ -36,6 +36,12 @@ layouts: $(PY)
 	$(PY) -m kristalcells.build_primitives
 	$(PY) -m blocks.kc_comparator
 
+# Every ring and shield that a generator lists in its manifest is closed and
+# whole in its GDS. The target does not redraw, so a fault can damage a GDS
+# and run it.
+check-layout:
+	$(PY) -m kristalcells.layout_check
+
 # ----------------------------------------------------------------------------
 # Sign-off of every configuration
 # ----------------------------------------------------------------------------
@@ -43,6 +49,7 @@ layouts: $(PY)
 # Every run is whole. A run that ends in FAIL or ERROR fails the target after
 # all runs have printed their verdicts.
 signoff: layouts
+	$(MAKE) check-layout
 	@failed=0; \
 	for config in $(CONFIGS); do \
 	    start=$$(date +%s); \

@@ -14,9 +14,10 @@ environment under build/ on first use.
 |-------------|--------|
 | `make signoff` | Builds every layout and netlist, then runs `signoff run` on every configuration in signoff/ |
 | `make test`    | Runs the tests |
+| `make check-layout` | Proves every ring closed and every shield whole in the GDS files already built |
 
-`make signoff` prints each configuration's verdict and then the open items of
-signoff/pending. It fails when any run ends in SIGNOFF FAIL or SIGNOFF ERROR.
+`make signoff` runs the layout check first, then prints each configuration's
+verdict and the open items of signoff/pending. It fails when any run ends in SIGNOFF FAIL or SIGNOFF ERROR.
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failing item is listed in signoff/pending with its reason.
 
@@ -42,7 +43,7 @@ that is not signed off yet.
 
 | Cell | Configuration | State |
 |------|---------------|-------|
-| Primitive test cells | signoff/primitives.toml | DRC and LVS clean, characterisation benches not written |
+| Primitive test cells | signoff/primitives.toml | 18 cells of seven primitives; DRC and LVS clean, every row met after extraction, ring_open and rppd_width caught; SIGNOFF PASS |
 | kc_comparator        | signoff/comparator.toml | Floating-stack core with replica decision; DRC and LVS clean; offset, idle, power, OUT-at-idle and start-up rows met after extraction; delay, pulse, recovery, train, headroom and area rows open |
 | kc_rgc, kc_sink, kc_bias | signoff/rgc.toml    | RGC buffer, regulated sinks and bias on the schematic; sink rows met, capacitance at Y open; no layout |
 | kc_channel           | signoff/channel.toml    | Schematic of bias, buffer and comparator; Zin, power and OUT-at-idle rows met on the schematic; no layout, train, delay and offset benches not written |
@@ -61,8 +62,8 @@ The folders are listed below.
 | tests/        | pytest, with tests/cases for own inputs and tests/faults for planted faults |
 | doc/          | Datasheets and the design review table |
 
-The datasheets of the comparator and of the buffer are doc/comparator.rst and
-doc/rgc.rst, and the review findings with their cover are in
+The datasheets of the primitives, the comparator and the buffer are
+doc/primitives.rst, doc/comparator.rst and doc/rgc.rst, and the review findings with their cover are in
 doc/design_review.rst.
 
 ## 5. Hand sizing
