@@ -113,26 +113,61 @@ def _lines(text):
     return joined
 
 
-def devices(netlist, cell):
-    """The lv MOS devices and npn13G2 transistors of a subcircuit, with their nodes in its own names."""
-    lines, inside, ports, found = _lines(netlist), False, None, []
+def _subcircuits(lines):
+    """{name in lower case: (ports, body lines)} of every subcircuit of a netlist."""
+    found, current = {}, None
     for line in lines:
         words = line.split()
         keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
-            inside, ports = True, tuple(words[2:])
+        if keyword == ".subckt" and len(words) > 1:
+            current = words[1].lower()
+            found[current] = (tuple(word for word in words[2:] if "=" not in word), [])
+        elif keyword.startswith(".ends"):
+            current = None
+        elif current is not None:
+            found[current][1].append(words)
+    return found
+
+
+def _expand(subcircuits, cell, prefix, outside, found, depth=0, label=""):
+    """Appends the devices of one subcircuit instance, with its nets named as ngspice names them."""
+    if depth > 20:
+        raise StressError(f"the subcircuits below {cell} nest deeper than 20 levels")
+    ports, body = subcircuits[cell]
+
+    def net(name):
+        name = name.lower()
+        if name in ("0", "gnd"):
+            return "0"
+        return outside.get(name, f"{prefix}{name}")
+
+    for words in body:
+        if not words[0].lower().startswith("x"):
             continue
-        if keyword.startswith(".ends") and inside:
-            break
-        if inside and keyword.startswith("x"):
-            positional = [word for word in words if "=" not in word]
-            model = positional[-1].lower()
-            if model in MOS_MODELS + NPN_MODELS:
-                if len(positional) != 6:
-                    raise StressError(f"{words[0]} of {cell} has {len(positional) - 2} nodes, not 4")
-                found.append(Device(words[0], model, tuple(positional[1:5])))
-    if ports is None:
+        positional = [word for word in words if "=" not in word]
+        model = positional[-1].lower()
+        nodes = positional[1:-1]
+        if model in MOS_MODELS + NPN_MODELS:
+            if len(nodes) != 4:
+                raise StressError(f"{words[0]} of {cell} has {len(nodes)} nodes, not 4")
+            found.append(Device(f"{label}{words[0]}", model, tuple(net(node) for node in nodes)))
+        elif model in subcircuits:
+            inner_ports = subcircuits[model][0]
+            if len(inner_ports) != len(nodes):
+                raise StressError(f"{words[0]} of {cell} has {len(nodes)} nodes and {model} {len(inner_ports)} ports")
+            mapping = {port.lower(): net(node) for port, node in zip(inner_ports, nodes)}
+            _expand(subcircuits, model, f"{prefix}{words[0].lower()}.", mapping, found, depth + 1, f"{label}{words[0]}.")
+
+
+def devices(netlist, cell):
+    """The lv MOS devices and npn13G2 transistors of a subcircuit and of the own subcircuits inside it, with
+    their nodes in the subcircuit's own names: a port by its name, an inner net as ngspice names it (x1.net)."""
+    subcircuits = _subcircuits(_lines(netlist))
+    if cell.lower() not in subcircuits:
         raise StressError(f"the netlist holds no subcircuit {cell}")
+    ports = subcircuits[cell.lower()][0]
+    found = []
+    _expand(subcircuits, cell.lower(), "", {port.lower(): port.lower() for port in ports}, found)
     if not found:
         raise StressError(f"the subcircuit {cell} holds no lv MOS device or npn13G2")
     return ports, found

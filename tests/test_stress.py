@@ -99,6 +99,34 @@ def test_largest_of_two_devices_in_either_order(tmp_path, first, second):
     assert best["vgs_max_v"].device == ("XMA" if first > second else "XMB")
 
 
+# Two copies of the test cell inside a wrapper, the second with its inner node C on the wrapper's net N
+NESTED = CELL + """.subckt kc_stress_pair A B VDD VSS
+X1 A B M VDD VSS kc_stress_test
+X2 B A N VDD VSS kc_stress_test
+.ends kc_stress_pair
+"""
+
+
+@pytest.mark.parametrize("first, second", [(1.2, 1.3), (1.3, 1.2)])
+def test_devices_inside_own_subcircuits_are_found(tmp_path, first, second):
+    vectors = {"v(a)": [0.0, first, 0.0], "v(b)": [0.0, second, 0.0], "v(vdd)": [1.2, 1.2, 1.2],
+               "v(xdut.m)": [0.0, 0.0, 0.0], "v(xdut.n)": [0.0, 0.0, 0.0]}
+    raw = ascii_raw(tmp_path / "stress.raw", vectors)
+    ports, found = stress.devices(NESTED, "kc_stress_pair")
+    assert sorted(device.name for device in found) == ["X1.XMA", "X1.XMB", "X1.XQ1", "X2.XMA", "X2.XMB", "X2.XQ1"]
+    assert {device.nodes for device in found if device.name == "X2.XMA"} == {("n", "b", "vss", "vss")}
+    best = stress.peaks(stress.read_raw(raw), ports, found, "xdut", ("a", "b", "vdd", "0"))
+    assert best["vgs_max_v"].volts == pytest.approx(max(first, second))
+    # A reaches the gates of X1.XMA and X2.XMB, and B those of X1.XMB and X2.XMA
+    assert best["vgs_max_v"].device in ({"X1.XMA", "X2.XMB"} if first > second else {"X1.XMB", "X2.XMA"})
+
+
+def test_instance_with_wrong_port_count_fails():
+    netlist = CELL + ".subckt kc_stress_bad A\nX1 A A kc_stress_test\n.ends kc_stress_bad\n"
+    with pytest.raises(stress.StressError, match="ports"):
+        stress.devices(netlist, "kc_stress_bad")
+
+
 @pytest.mark.parametrize("order", [(0, 2), (2, 0)])
 def test_peak_time_is_the_time_of_the_largest_point(tmp_path, order):
     values = [0.0, 0.0, 0.0]
