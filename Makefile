@@ -10,7 +10,7 @@ CONFIGS := primitives comparator rgc channel
 export PDK          := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all venv layouts check-layout signoff test clean
+.PHONY: all venv layouts check-layout signoff test mc500 clean
 
 all: layouts
 
@@ -65,6 +65,18 @@ signoff: layouts
 	echo "== open items (signoff/pending)"; \
 	cat signoff/pending; \
 	exit $$failed
+
+# ----------------------------------------------------------------------------
+# Offset with 500 mismatch samples, outside CI
+# ----------------------------------------------------------------------------
+
+MC500_RUN := signoff sim signoff/channel.toml offset --schematic --corner tt --samples 500 --out build/mc500
+
+mc500: $(PY)
+	rm -rf build/mc500
+	$(MC500_RUN) > build/mc500.txt 2>&1 || { tail -n 20 build/mc500.txt; exit 1; }
+	$(PY) -m kristalcells.mc_report build/mc500/spec/offset --samples 500 \
+	    --run "$(MC500_RUN)" --out doc/mc500_report.txt
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -32,16 +32,27 @@ DR-2   high      Decision referenced to a replica core           comparator offs
                                                                                                               extraction
 DR-3   high      Stack on a reference current                    replaced by DR-11, follower_idle row of      met, 1.58 to
                                                                  1.0 to 4.0 uA                                2.62 uA
-DR-4   high      Even number of inversions from Y to OUT         out_idle row, rising and falling delay       met
-                                                                 reported apart
-DR-5   high      Delay timed at the pad, edges matched in order  counter and channel benches                  not built
+DR-4   high      Even number of inversions from Y to OUT         out_idle row, rising and falling delay       met; the counter
+                                                                 reported apart, counter test of an           counts nothing
+                                                                 inverted output                              from an output
+                                                                                                              that idles high
+DR-5   high      Delay timed at the pad, edges matched in order  counter tests, channel delay and train       built; delay row
+                                                                 benches                                      unmet on the
+                                                                                                              schematic
 DR-6   medium    Mirror near 40/0.5, pulse charge budgeted       pulse row of the comparator (0.51 fC above   open, pulse row
                                                                  a 3 uA trip), mirror pole in kc_rgc          unmet
-DR-7   high      Echo budgeted on the reflection                 alt_extra row                                not built
-DR-8   medium    Offset search wide enough for every sample      offset_sigma row, sweep of 40 uA each way    met, every sample
-                                                                                                              trips
-DR-9   medium    CI time table from measured runs                section 8 of this table                      measured
-DR-10  medium    Start-up path of kc_bias from VDD25             vce_startup row                              not built
+DR-7   high      Echo budgeted on the reflection                 alt_extra row, echo_peak_ua of train_alt     alt_extra met on the
+                                                                                                              schematic; echo
+                                                                                                              3.10 uA at
+                                                                                                              slow_cold, over
+                                                                                                              budget, open
+DR-8   medium    Offset search wide enough for every sample      offset_sigma row, sweep of 40 uA each way;   met, every sample
+                                                                 channel offset bench from -10 to +16 uA,     trips, 500 of 500
+                                                                 offset_mc row and make mc500                 in the channel
+DR-9   medium    CI time table from measured runs                section 9 of this table                      measured
+DR-10  medium    Start-up path of kc_bias from VDD25             vce_startup row, startup bench               open, the transient
+                                                                                                              stops while VDD25
+                                                                                                              ramps
 =====  ========  ==============================================  ===========================================  ====================
 
 3. Second review

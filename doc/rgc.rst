@@ -9,13 +9,16 @@ kc_rgc, kc_sink and kc_bias
 -----------
 
 kc_rgc presents about 50 ohm to the line and copies the photocurrent into the
-comparator's input Y. The photocurrent leaves the pad node IN through the
-match resistor Rm into X. The regulated cascode of Q1, Q3 and M2 holds X at
-Q1's base voltage and passes the current through Q2 into the hv PMOS mirror
-MA and MB. The mirror's output reaches Y through the cascode MC. The sink at X
-draws about 140 uA from X, and the threshold current at ITH joins X, so Q2
-carries the sink's current less the threshold. The matched sink at Y removes
-the sink's current again, so Y receives the photocurrent less the threshold.
+comparator's input Y. The detector draws the photocurrent out of the pad node
+IN, and so out of X through the match resistor Rm. The regulated cascode of
+Q1, Q3 and M2 holds X at Q1's base voltage and passes the current through Q2
+into the hv PMOS mirror MA and MB. The mirror's output reaches Y through the
+cascode MC. The sink at X draws about 140 uA from X, and the threshold
+current at ITH joins X, so Q2 carries the sink's current and the
+photocurrent less the threshold. The matched sink at Y removes the sink's
+current again, so Y receives the photocurrent less the threshold. The
+channel's offset bench shows the sense: OUT is high with 4 uA drawn out of
+the pad and low with 3 uA, at a 3 uA threshold.
 
 kc_sink is the sink with a regulated cascode. kc_bias derives every bias of
 the buffer and the comparator's reference current from the 20 uA at IBIAS,

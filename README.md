@@ -15,6 +15,7 @@ environment under build/ on first use.
 | `make signoff` | Builds every layout and netlist, then runs `signoff run` on every configuration in signoff/ |
 | `make test`    | Runs the tests |
 | `make check-layout` | Proves every ring closed and every shield whole in the GDS files already built |
+| `make mc500`   | Runs the channel's offset over 500 mismatch samples at tt and writes doc/mc500_report.txt, outside CI |
 
 `make signoff` runs the layout check first, then prints each configuration's
 verdict and the open items of signoff/pending. It fails when any run ends in SIGNOFF FAIL or SIGNOFF ERROR.
@@ -46,7 +47,7 @@ that is not signed off yet.
 | Primitive test cells | signoff/primitives.toml | 18 cells of seven primitives; DRC and LVS clean, every row met after extraction, ring_open and rppd_width caught; SIGNOFF PASS |
 | kc_comparator        | signoff/comparator.toml | Floating-stack core with replica decision; DRC and LVS clean; offset, idle, power, OUT-at-idle and start-up rows met after extraction; delay, pulse, recovery, train, headroom and area rows open |
 | kc_rgc, kc_sink, kc_bias | signoff/rgc.toml    | RGC buffer, regulated sinks and bias on the schematic; sink rows met, capacitance at Y open; no layout |
-| kc_channel           | signoff/channel.toml    | Schematic of bias, buffer and comparator; Zin, power and OUT-at-idle rows met on the schematic; no layout, train, delay and offset benches not written |
+| kc_channel           | signoff/channel.toml    | Schematic of bias, buffer and comparator with every bench through the detector model; Zin, power, OUT-at-idle, offset, extra-edge and Vce rows met on the schematic; pulses below 100 uA missed except at fast_hot, delay over 1.5 ns, start-up transient stops; no layout |
 
 ## 4. Repository
 
@@ -62,8 +63,9 @@ The folders are listed below.
 | tests/        | pytest, with tests/cases for own inputs and tests/faults for planted faults |
 | doc/          | Datasheets and the design review table |
 
-The datasheets of the primitives, the comparator and the buffer are
-doc/primitives.rst, doc/comparator.rst and doc/rgc.rst, and the review findings with their cover are in
+The datasheets of the primitives, the comparator, the buffer and the channel
+are doc/primitives.rst, doc/comparator.rst, doc/rgc.rst and doc/channel.rst,
+and the review findings with their cover are in
 doc/design_review.rst.
 
 ## 5. Hand sizing
