@@ -59,8 +59,8 @@ DR-10  medium    Start-up path of kc_bias from VDD25             vce_startup row
 ----------------
 
 The table lists the three cases of the second review and what each became.
-Each case was worked on the schematic of the comparator at all five corners
-with its own testbenches.
+Cases 1 and 3 were worked on the schematics of the comparator and of the
+channel at all five corners with their own testbenches.
 
 ====  ==================================================  ==================================================================
 Case  Subject                                             Outcome
@@ -69,12 +69,16 @@ Case  Subject                                             Outcome
       before the next photon                              UP) is built. The recovery row misses 4 of 8 pulses on the
                                                           schematic, because the decision does not detect the 7.25 uA
                                                           pulses at all (section 6). One 72.5 uA pulse gives one output
-                                                          pulse at every corner.
-2     The threshold DAC cannot trim the random offset     Not built yet. kc_trim is on the pending list.
-3     The counter accepts runt and narrow pulses          Already handled in the comparator's benches, which count a pulse
-                                                          only when OUT falls below 0.2 VDD12 and then rises above 0.8
-                                                          VDD12. The channel's counter is not built and carries the rule
-                                                          on the pending list.
+                                                          pulse at every corner. In the channel's alternating train every
+                                                          100 uA pulse is counted, and the 10 uA pulse after it is counted
+                                                          at fast_hot, the only corner where 10 uA is detected at all.
+2     The threshold DAC cannot trim the random offset     Not built yet. The trim of both signs is on the pending list. The
+                                                          channel's offset sigma is 2.98 uA over 500 samples (channel
+                                                          datasheet, section 6.2), so the case holds.
+3     The counter accepts runt and narrow pulses          Fixed. The channel's counter, kristalcells.counter, counts a
+                                                          pulse only as a full swing from below 0.2 VDD12 to above 0.8
+                                                          VDD12 held for 100 ps. Its tests hold a runt, a sliver of 97 ps
+                                                          and an incomplete fall to 0.5 V, each counted as a miss.
 ====  ==================================================  ==================================================================
 
 4. Review of the changed plan

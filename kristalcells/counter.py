@@ -79,8 +79,8 @@ def edges(time, volts, vdd, low=LOW, high=HIGH, hold=HOLD):
             end = _crossing(time, volts, index + below[0], high_level) if below.size else float(time[-1])
             if end - start >= hold:
                 # Midpoint crossing of this rise: the last upward crossing of VDD12/2 before the high level
-                rising = [step for step in range(index, 0, -1) if volts[step - 1] < middle <= volts[step]]
-                found.append(_crossing(time, volts, rising[0], middle) if rising else float(time[index]))
+                rising = next((step for step in range(index, 0, -1) if volts[step - 1] < middle <= volts[step]), None)
+                found.append(_crossing(time, volts, rising, middle) if rising else float(time[index]))
                 armed = False
             index += int(below[0]) if below.size else count
             continue
