@@ -216,7 +216,12 @@ The figures below were found at tt with VDD25 first.
 * A DC sweep of VDD25 from 0 to 2.5 V with VDD12 at 0 converges, and no node
   moves by more than the 1 mV step of the sweep from 1.3 to 1.8 V.
 * The run still stops without the comparator, without the two sinks,
-  without the VB3 diode string and without the four bias capacitors.
+  without the VB3 diode string and without the four bias capacitors. With
+  neither the comparator nor the sinks it also stops without the cascode
+  MC or the mirror MA and MB. Without Q2 as well it stops later, at 1.80 us
+  while VDD12 ramps. kc_bias alone runs to its end.
+* With the npn13G2 self-heating switched off in a copy of the kit's model
+  file (selft = 0), the run stops at the same time.
 * Fourteen solver settings were tried: gear integration, gear with maxord
   2, reltol 1e-3, abstol 1e-10 with vntol 1e-5, gmin 1e-10, rshunt 1e9,
   itl4 500 and 1000, xmu 0.2, trtol 1, tmax 0.1 and 0.2 ns, KLU, and a

@@ -294,17 +294,70 @@ B-7    The fault q1_emitters_cut is not caught, Zin     Kept as a fault and list
 9. CI time
 ----------
 
-The table lists the times of one run of .ci/run on a clean clone with an
-empty HOME, at commit 4649709 of this work, on a machine with 8 cores. On
-the 2 cores of CI the sign-off runs take longer, since signoff runs its
-tools side by side.
+9.1 Simulation runs
+~~~~~~~~~~~~~~~~~~~
+
+The table lists the simulation time of every bench of the four
+configurations, summed over its corners and mismatch samples. Each run
+folder of one signoff run of each configuration was run again with ngspice
+-b on one thread, four at a time on a machine with 8 cores. The figures are
+the wall times of those runs. The fault runs repeat one row each and are not
+in the table.
+
+===========  ============  ==================  =========  ===========
+Config       Bench         Runs                Total (s)  Longest (s)
+===========  ============  ==================  =========  ===========
+channel      zin           5 corners           2.8        0.7
+channel      power         5 corners           2.7        0.7
+channel      train8        10, 2 periods       24.6       3.3
+channel      train_alt     10, 2 periods       32.5       4.9
+channel      delay         5 corners           22.1       5.4
+channel      offset        5 corners           19.0       5.1
+channel      offset        40 samples at tt    98.9       3.4
+channel      startup       10, 2 orders        374.5      60.0
+channel      noise         5 corners           180.6      36.8
+comparator   delay         5 corners           35.5       7.9
+comparator   offset        5 corners           9.6        2.2
+comparator   offset_wide   40 samples at tt    210.0      6.8
+comparator   idle          5 corners           3.7        0.8
+comparator   headroom      5 corners           3.4        0.8
+comparator   power         5 corners           3.3        0.8
+comparator   pulse         5 corners           57.5       12.5
+comparator   recovery      5 corners           38.3       8.5
+comparator   settle        5 corners           122.3      25.8
+comparator   startup       5 corners           17.6       4.0
+comparator   train         5 corners           60.5       13.4
+rgc          buffer        5 corners           3.0        0.8
+rgc          sink          5 corners           1.9        0.5
+rgc          offset        5 corners           2.4        0.5
+rgc          offset        40 samples at tt    19.4       1.0
+primitives   six others    5 corners each      10.2       0.6
+primitives   npn_match     30 samples at tt    8.8        0.3
+===========  ============  ==================  =========  ===========
+
+The runs take 1365 s in all, 758 s of them the channel's. On the 2 cores of
+CI that is about 11.5 minutes of simulation. The start-up runs stop early
+(channel datasheet, section 6.4). A start-up run that reached its end would
+simulate 4.04 us, 2 to 10 times as far as the runs that stopped. The noise
+transient is 100 ns, and most of the noise bench's time is its .noise runs.
+
+9.2 Whole run
+~~~~~~~~~~~~~
+
+The table lists the steps of one run of .ci/run on a clean clone with an
+empty HOME, held to 2 cores by taskset, at commit e6e9a27.
 
 =====================================  ==========
 Step                                   Time
 =====================================  ==========
-Python environment, tests and layouts  174 s
-signoff run of the primitives          6 s
-signoff run of the comparator          110 s
-signoff run of the channel             under 1 s
-Whole CI run                           290 s
+Python environment, tests and layouts  311 s
+signoff run of the primitives          27 s
+signoff run of the comparator          353 s
+signoff run of the buffer              11 s
+signoff run of the channel             504 s
+Whole CI run                           1206 s
 =====================================  ==========
+
+The first step's time is the whole run less the four signoff runs, and
+holds the layout check too. The whole run took 20 minutes of the 60 that CI
+allows. signoff saw the machine's 8 cores while taskset held it to 2.
