@@ -5,7 +5,6 @@
 import argparse
 import dataclasses
 import os
-import re
 import sys
 from pathlib import Path
 
