@@ -27,7 +27,7 @@ class Cut:
     above: int
 
 
-def _cut(kit, name):
+def cut_rules(kit, name):
     rule = lambda key: pdk.rule(key, kit)  # noqa: E731
     count = lambda key: int(pdk.technology(kit)[key])  # noqa: E731
     if name == "Cont":
@@ -160,7 +160,7 @@ def via_stack(cell, bottom, top, x0, y0, x1, y1, kit=pdk.KIT):
     drawn = {}
     for index, name in enumerate(levels):
         if name in pdk.CUTS:
-            cut = _cut(kit, name)
+            cut = cut_rules(kit, name)
             places = _array(right - left, upper - lower, cut, kit)
             if not places:
                 need = cut.size + 2 * max(cut.below, cut.above)

@@ -10,7 +10,7 @@ from .. import pcell, pdk
 from ..pdk import ParameterError
 from .guard_ring import draw_ring, ring_metal_sides
 from .primitive import (RAIL_SPACE, RAIL_WIDTH, STRAP_WIDTH, Primitive, box_nm, check_name, device_shapes,
-                        draw_rails, loaded, rail_via, write)
+                        draw_rails, loaded, rail_via, read_terminals, write)
 
 # ----------------------------------------------------------------------------
 # Devices
@@ -70,17 +70,7 @@ class Unit:
 # ----------------------------------------------------------------------------
 
 def _terminals(letter, value):
-    if isinstance(value, Terminals):
-        terminals = value
-    elif isinstance(value, dict):
-        terminals = Terminals(value.get("drain"), value.get("gate"), value.get("source"))
-    elif isinstance(value, (tuple, list)) and len(value) == 3:
-        terminals = Terminals(*value)
-    else:
-        raise ParameterError("devices", f"device {letter} is {value!r}, not (drain, gate, source)")
-    for role in ("drain", "gate", "source"):
-        check_name(getattr(terminals, role), "devices")
-    return terminals
+    return read_terminals(Terminals, letter, value)
 
 
 def _units(pattern, devices, fingers):

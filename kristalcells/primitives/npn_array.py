@@ -10,7 +10,7 @@ from .. import pcell, pdk
 from ..pdk import ParameterError
 from .guard_ring import draw_ring, ring_metal_sides
 from .primitive import (RAIL_SPACE, RAIL_WIDTH, STRAP_WIDTH, Primitive, box_nm, check_name, draw_rails, loaded,
-                        rail_via, write)
+                        rail_via, read_terminals, write)
 
 DEVICE = "npn13G2"
 
@@ -43,16 +43,7 @@ class Unit:
 # ----------------------------------------------------------------------------
 
 def _terminals(name, value):
-    if isinstance(value, Terminals):
-        terminals = value
-    elif isinstance(value, dict):
-        terminals = Terminals(value.get("collector"), value.get("base"), value.get("emitter"))
-    elif isinstance(value, (tuple, list)) and len(value) == 3:
-        terminals = Terminals(*value)
-    else:
-        raise ParameterError("devices", f"device {name} is {value!r}, not (collector, base, emitter)")
-    for role in ("collector", "base", "emitter"):
-        check_name(getattr(terminals, role), "devices")
+    terminals = read_terminals(Terminals, name, value)
     if terminals.base == terminals.emitter:
         raise ParameterError("devices", f"device {name} has its base and emitter both on {terminals.base}")
     return terminals

@@ -88,6 +88,22 @@ def check_name(value, parameter):
     return value
 
 
+def read_terminals(kind, name, value):
+    """A device's nets as the dataclass kind, from an instance of it, a dict by role or a tuple in role order."""
+    roles = [field.name for field in dataclasses.fields(kind)]
+    if isinstance(value, kind):
+        terminals = value
+    elif isinstance(value, dict):
+        terminals = kind(*(value.get(role) for role in roles))
+    elif isinstance(value, (tuple, list)) and len(value) == len(roles):
+        terminals = kind(*value)
+    else:
+        raise ParameterError("devices", f"device {name} is {value!r}, not ({', '.join(roles)})")
+    for role in roles:
+        check_name(getattr(terminals, role), "devices")
+    return terminals
+
+
 def loaded(device: DeviceCell):
     key = (device.name, device.path.stat().st_mtime_ns)
     if key not in _LOADED:

@@ -68,8 +68,8 @@ def shielded_route(name, length=20.0, layer="Metal3", width=None, gap=0.3, side_
                              f"{pdk.rule(f'{prefix}_a', kit) / 1000:g} um")
     side_nm = pdk.check_grid(pdk.to_nm(side_width, "side_width"), "side_width", kit)
     lower, upper = _metal_below(layer), _metal_above(layer)
-    via_need = max(cut.size + 2 * max(cut.below, cut.above) for cut in (routing._cut(kit, _via(lower)),
-                                                                         routing._cut(kit, _via(layer))))
+    via_need = max(cut.size + 2 * max(cut.below, cut.above) for cut in (routing.cut_rules(kit, _via(lower)),
+                                                                         routing.cut_rules(kit, _via(layer))))
     if side_nm < via_need:
         raise ParameterError("side_width", f"{side_nm / 1000:g} um holds no via with its enclosure; "
                              f"it needs {via_need / 1000:g} um")
@@ -129,7 +129,7 @@ def shielded_route(name, length=20.0, layer="Metal3", width=None, gap=0.3, side_
     plate_left = round(ring_right[0] * 1000)
     box_nm(cell, lower, plate_left, route_low - gap_nm - side_nm, end, route_high + gap_nm + side_nm)
     for cut_layer, (_, y0, _, y1) in [(cut, side) for cut in (_via(lower), _via(layer)) for side in (low_side, high_side)]:
-        size = routing._cut(kit, cut_layer).size
+        size = routing.cut_rules(kit, cut_layer).size
         count = (length_nm - 2 * (VIA_PITCH // 2)) // VIA_PITCH + 1
         first = start + (length_nm - (count - 1) * VIA_PITCH) // 2 - size // 2
         middle = (y0 + y1) // 2 - size // 2
@@ -139,7 +139,7 @@ def shielded_route(name, length=20.0, layer="Metal3", width=None, gap=0.3, side_
 
     # Lower plate reaches the ring's right side, where a stack joins them
     rx0, ry0, rx1, ry1 = (round(value * 1000) for value in ring_right)
-    first_cut = routing._cut(kit, "Via1")
+    first_cut = routing.cut_rules(kit, "Via1")
     joint = (rx0, route_low - gap_nm - side_nm, max(rx1, rx0 + first_cut.size + 2 * max(first_cut.below, first_cut.above)),
              route_high + gap_nm + side_nm)
     if lower != "Metal1":
