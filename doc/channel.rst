@@ -38,6 +38,10 @@ VSS     ground  Ground and substrate
 The photocurrent leaves the pad. OUT is high with 4 uA drawn out of IN and
 low with 3 uA, at a 3 uA threshold, in the offset testbench at tt.
 
+OUT can give edges while the supplies and IBIAS come up. A counter on OUT is
+therefore held in reset until both supplies and IBIAS are up and the channel
+has settled.
+
 3. Detector model
 -----------------
 
@@ -152,7 +156,11 @@ echo (uA)          0.82    3.10       0.34       1.76        1.36          2.5 b
 echo, hand (uA)    1.18    2.89       0.27       2.10        1.18
 =================  ======  =========  =========  ==========  ============  ==========
 
-Every 100 uA pulse is counted at every corner. The 8 and 10 uA pulses are
+Every 100 uA pulse is counted at every corner. This holds with the
+comparator's schematic. With the netlist extracted from its layout in its
+place, the channel misses the 100 uA pulses as well, its delay is far above
+the row, and OUT can fall and rise again while the input is held above the
+threshold (comparator datasheet, section 5.1). The 8 and 10 uA pulses are
 counted at fast_hot only, since the comparator does not detect a 300 ps
 pulse of that size at the other corners (design review, section 6). The
 delay misses its 1.5 ns row at every corner but fast_hot. The echo at
@@ -184,6 +192,11 @@ comparator's 1.57 uA at tt from the hand sizing. The offset_mc row asks 1 uA
 and is a stretch row. DR-8 expects it unmet at the buffer's current, and the
 trim of both signs that would reach it is not built.
 
+Without the trim, a chip whose offset lies below minus the threshold idles
+with OUT high and counts nothing. A chip whose offset lies above the pulse's
+peak less the threshold misses its pulses. The 500 samples of make mc500 span
+-9.27 to +10.12 uA, against a threshold of 3 to 3.5 uA.
+
 6.3 Noise
 ~~~~~~~~~
 
@@ -208,6 +221,11 @@ run, so the count is a score and gates nothing.
 6.4 Start-up
 ~~~~~~~~~~~~
 
+The vce_startup row fails on the schematic. With VDD25 up and VDD12 absent,
+as in every start-up with VDD25 first, the sinks carry no current, MA's gate
+CM rises to near VDD25 and Q2's Vce exceeds 1.5 V, at DC as well. The row
+fails with VDD12 first too.
+
 The start-up testbench does not run to its end. ngspice stops with
 timestep too small while VDD25 ramps, at 1.1 V at fast_hot to 1.9 V at
 slow_cold, in either order of the supplies, and at 1.50 and 1.55 V at tt.
@@ -227,5 +245,5 @@ The figures below were found at tt with VDD25 first.
   itl4 500 and 1000, xmu 0.2, trtol 1, tmax 0.1 and 0.2 ns, KLU, and a
   start from the operating point.
 
-The vce_startup row is therefore not measured, and stays open with this
-record in signoff/pending.
+The row fails whether or not the transient reaches its end, and stays open
+in signoff/pending with this record.

@@ -23,7 +23,7 @@ The ports are listed in the order of the subcircuit.
 Port    Kind    Use
 ======  ======  ==============================================================
 Y       input   Current input, 0.54 to 0.58 V at zero input
-IREF    bias    Sinks the reference current, 1.7 uA
+IREF    bias    Sinks the reference current, 1.7 uA in the testbenches
 OUT     output  High while current flows into Y
 VDDF    supply  Drain of the input follower N1 alone, tied to VDD12 in use
 VDD12   supply  1.2 V supply
@@ -171,6 +171,10 @@ project. The figures after extraction come from signoff run
 signoff/comparator.toml on the layout that make layouts draws. The schematic
 figures come from signoff sim signoff/comparator.toml with --schematic on the
 same benches.
+
+In the channel, kc_bias sets IREF at a current that differs from 1.7 uA with
+the corner. At fs_cold_high the laid-out comparator then gives a second
+rising edge while its input is held 1 uA above the trip.
 
 5.2 After extraction
 ~~~~~~~~~~~~~~~~~~~~

@@ -50,9 +50,10 @@ DR-8   medium    Offset search wide enough for every sample      offset_sigma ro
                                                                  channel offset bench from -10 to +16 uA,     trips, 500 of 500
                                                                  offset_mc row and make mc500                 in the channel
 DR-9   medium    CI time table from measured runs                section 9 of this table                      measured
-DR-10  medium    Start-up path of kc_bias from VDD25             vce_startup row, startup bench               open, the transient
-                                                                                                              stops while VDD25
-                                                                                                              ramps
+DR-10  medium    Start-up path of kc_bias from VDD25             vce_startup row, startup bench               open, fails as Q2's
+                                                                                                              Vce exceeds 1.5 V
+                                                                                                              while VDD12 is
+                                                                                                              absent
 =====  ========  ==============================================  ===========================================  ====================
 
 3. Second review
@@ -70,8 +71,9 @@ Case  Subject                                             Outcome
                                                           schematic, because the decision does not detect the 7.25 uA
                                                           pulses at all (section 6). One 72.5 uA pulse gives one output
                                                           pulse at every corner. In the channel's alternating train every
-                                                          100 uA pulse is counted, and the 10 uA pulse after it is counted
-                                                          at fast_hot, the only corner where 10 uA is detected at all.
+                                                          100 uA pulse is counted on the comparator's schematic, and the
+                                                          10 uA pulse after it is counted at fast_hot, the only corner
+                                                          where 10 uA is detected at all.
 2     The threshold DAC cannot trim the random offset     Not built yet. The trim of both signs is on the pending list. The
                                                           channel's offset sigma is 2.98 uA over 500 samples (channel
                                                           datasheet, section 6.2), so the case holds.
@@ -131,7 +133,8 @@ DR-22  medium    Sink amplifiers on VDD12, gate voltages in      stress post scr
                  every transient                                 rows, channel start-up bench                 VDD12; comparator
                                                                                                               1.30 V at most;
                                                                                                               channel start-up
-                                                                                                              bench not written
+                                                                                                              Vce row fails
+                                                                                                              (DR-10)
 =====  ========  ==============================================  ===========================================  ====================
 
 The follower idle row of the comparator reads 1.0 to 4.0 uA, because the
@@ -242,8 +245,10 @@ that circuit, which this design replaces. The table lists what each became.
 ID     Subject                                    State on the present comparator
 =====  =========================================  ===============================================================
 RC-1   Falling delay over 1.2 ns                  Open as the delay row (section 6).
-RC-2   Second output pulse after a long input     Met. Row extra_edges reads 0 at all five corners after
-                                                  extraction.
+RC-2   Second output pulse after a long input     Met on the comparator's bench at 1.7 uA into IREF. Row
+                                                  extra_edges reads 0 at all five corners after extraction. In
+                                                  the channel the laid-out comparator gives a second edge at
+                                                  fs_cold_high (comparator datasheet, section 5.1).
 RC-3   Train pulses not counted                   Open as the train row.
 RC-4   10 uA pulses after 100 uA pulses missed    Open as the recovery row.
 RC-5   One 100 uA pulse gives two output pulses   Met on the schematic. One 72.5 uA pulse gives one rising edge at

@@ -47,8 +47,8 @@ VSS     ground  Ground and substrate
 
 The ports of kc_sink are D, the drain, VG, the gate of MS, VBP, VDD12 and VSS.
 The ports of kc_bias are IBIAS, the bias outputs VB2, VB3, VBC, VGN and VBP,
-IREF, which sinks the comparator's reference current of 1.6 uA, and the
-supplies VDD25, VDD12 and VSS.
+IREF, which sinks the comparator's reference current, and the supplies
+VDD25, VDD12 and VSS.
 
 3. Circuit
 ----------
