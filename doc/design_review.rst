@@ -111,12 +111,15 @@ DR-14  high      20 fF at Y in the comparator's benches          every comparato
 DR-15  high      Regulated cascodes on both sinks                sink_y and sink_x rows of kc_sink, channel   sinks met on the
                                                                  offset row                                   schematic, 0.145 uS
                                                                                                               or less; channel
-                                                                                                              offset bench not
-                                                                                                              written
+                                                                                                              offset 0.04 to
+                                                                                                              0.35 uA on the
+                                                                                                              schematic
 DR-16  high      Trim of both signs, kc_trim                     kc_trim rows, offset_mc after trim           not built
 DR-17  medium    Counts only full swings held 100 ps             comparator train and recovery benches,       comparator benches
-                                                                 channel counter tests                        done; counter not
-                                                                                                              built
+                                                                 channel counter tests                        done; counter
+                                                                                                              built (channel
+                                                                                                              datasheet,
+                                                                                                              section 5)
 DR-18  high      Headroom rules at -Ith and zero input           headroom bench at -3.5 uA and zero input     open at slow_cold,
                                                                                                               as DR-11
 DR-19  high      Pull-up on GN from the replica's error          recovery row                                 built; row open
@@ -125,8 +128,8 @@ DR-20  high      Sigma from the kit's coefficients, larger MT,   sizing code's s
                                                                                                               buffer 2.06 uA
                                                                                                               predicted, 2.38 uA
                                                                                                               in 40 samples;
-                                                                                                              offset_mc bench not
-                                                                                                              written
+                                                                                                              channel 2.98 uA in
+                                                                                                              500 samples
 DR-21  medium    Sinks at 0.15 uS or less at X and Y levels      sink_y and sink_x rows of kc_sink            met on the
                                                                                                               schematic
 DR-22  medium    Sink amplifiers on VDD12, gate voltages in      stress post script, comparator start-up      sink amplifiers on
@@ -289,9 +292,9 @@ B-4    The cascode replica's sink S2 has only VBC,      The mirror then gives -0
 B-5    The kit varies each device's length by 2 or      This term does not shrink with area, so the buffer's sigma is
        3 nm whatever its area                           2.38 uA in 40 samples at tt, not the architecture's 1.5 uA.
                                                         Longer MA and MB would lower it, not done
-B-6    The hand echo at slow_cold is 2.89 uA against    Below the 3.5 uA threshold. The channel's train benches judge
-       the 2.5 uA budget of the architecture,           it and are not written
-       section 2.6
+B-6    The hand echo at slow_cold is 2.89 uA against    Below the 3.5 uA threshold. The channel's train_alt bench gives
+       the 2.5 uA budget of the architecture,           3.10 uA at slow_cold, over the budget and under the threshold,
+       section 2.6                                      and alt_extra holds
 B-7    The fault q1_emitters_cut is not caught, Zin     Kept as a fault and listed in signoff/pending, as the
        moves by under 1 ohm                             architecture, section 7.2, foresees
 =====  ===============================================  ===============================================================

@@ -126,13 +126,13 @@ Each output is held at its input's voltage by a follower in the testbench
 benches/primitives/mirror.sp, and 10 uA enters each input. The table gives
 the output current's error against the drawn ratio, held within 0.1 percent.
 
-========================  ====================  ===============
-Cell                      Error over corners    Hand value
-========================  ====================  ===============
-kc_nmos_mirror_1to4       -0.0005 to -0.0001 %  0 %
-kc_nmos_mirror_abba       -0.0002 to -0.00002 % 0 %
-kc_hv_pmos_mirror_2to3    below 1e-9 %          0 %
-========================  ====================  ===============
+========================  =====================  ===============
+Cell                      Error over corners     Hand value
+========================  =====================  ===============
+kc_nmos_mirror_1to4       -0.0005 to -0.0001 %   0 %
+kc_nmos_mirror_abba       -0.0002 to -0.00002 %  0 %
+kc_hv_pmos_mirror_2to3    below 1e-9 %           0 %
+========================  =====================  ===============
 
 With equal drain voltages and no mismatch the error is zero by hand. The
 figure proves that the drawn fingers hold the ratio, and carries no random
@@ -192,12 +192,12 @@ testbench benches/primitives/npn_match.sp draws 10 uA from each emitter of
 kc_npn_array_single and gives the Vbe difference of two devices. The table
 gives both with the hand values.
 
-=================================  ==========================  ================================
-Figure                             Simulated                   Hand value
-=================================  ==========================  ================================
-Ratio error of Nx = 4 over 4 x 1  0.041 to 0.070 %             0.046 to 0.077 %
-Sigma of the Vbe difference, tt    3.73 mV over 30 samples     3.72 mV
-=================================  ==========================  ================================
+==================================  ==========================  ================================
+Figure                              Simulated                   Hand value
+==================================  ==========================  ================================
+Ratio error of Nx = 4 over 4 x 1    0.041 to 0.070 %            0.046 to 0.077 %
+Sigma of the Vbe difference, tt     3.73 mV over 30 samples     3.72 mV
+==================================  ==========================  ================================
 
 The ratio error is self-heating. The four-emitter device has the lower
 thermal resistance per emitter and runs about 0.012 K warmer than the unit

@@ -138,7 +138,8 @@ conductance at 0.141 uS.
 
 The hand echo at slow_cold, 2.89 uA, is above the budget of 2.5 uA
 (architecture, section 2.6), and below the 3.5 uA threshold. The
-channel's train benches, which judge it, are not written yet.
+channel's train_alt bench gives 3.10 uA there, and alt_extra holds (channel
+datasheet, section 6.1).
 
 The tests in tests/test_sizing_rgc.py compare the hand figures with .op and
 .ac of the schematics at tt, with the buffer and sink benches at tt, with the
