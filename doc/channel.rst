@@ -156,17 +156,17 @@ echo (uA)          0.82    3.10       0.34       1.76        1.36          2.5 b
 echo, hand (uA)    1.18    2.89       0.27       2.10        1.18
 =================  ======  =========  =========  ==========  ============  ==========
 
-Every 100 uA pulse is counted at every corner. This holds with the
-comparator's schematic. With the netlist extracted from its layout in its
-place, the channel misses the 100 uA pulses as well, its delay is far above
-the row, and OUT can fall and rise again while the input is held above the
-threshold (comparator datasheet, section 5.1). The 8 and 10 uA pulses are
-counted at fast_hot only, since the comparator does not detect a 300 ps
-pulse of that size at the other corners (design review, section 6). The
-delay misses its 1.5 ns row at every corner but fast_hot. The echo at
-slow_cold exceeds the 2.5 uA budget of DR-7, and stays under the 3.5 uA
-threshold of the alternating train. The Zin, power and OUT-at-idle rows are
-met, with the figures of the buffer's datasheet.
+With the comparator's schematic, every 100 uA pulse is counted at every
+corner. With the netlist extracted from its layout in its place, the channel
+misses the 100 uA pulses as well, its delay is far above the row, and OUT
+can fall and rise again while the input is held above the threshold
+(comparator datasheet, section 5.1). The 8 and 10 uA pulses are counted at
+fast_hot only, since the comparator does not detect a 300 ps pulse of that
+size at the other corners (design review, section 6). The delay misses its
+1.5 ns row at every corner but fast_hot. The echo at slow_cold exceeds the
+2.5 uA budget of DR-7, and stays under the 3.5 uA threshold of the
+alternating train. The Zin, power and OUT-at-idle rows are met, with the
+figures of the buffer's datasheet.
 
 At 1 GHz, the stretch rows, no more than one pulse is counted at any corner.
 The output pulse of a 100 uA input lasts about 1.7 ns, longer than the

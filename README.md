@@ -47,7 +47,7 @@ that is not signed off yet.
 | Primitive test cells | signoff/primitives.toml | 18 cells of seven primitives; DRC and LVS clean, every row met after extraction, ring_open and rppd_width caught; SIGNOFF PASS |
 | kc_comparator        | signoff/comparator.toml | Floating-stack core with replica decision; DRC and LVS clean; offset, idle, power, OUT-at-idle and start-up rows met after extraction; delay, pulse, recovery, train, headroom and area rows open |
 | kc_rgc, kc_sink, kc_bias | signoff/rgc.toml    | RGC buffer, regulated sinks and bias on the schematic; sink rows met, capacitance at Y open; no layout |
-| kc_channel           | signoff/channel.toml    | Schematic of bias, buffer and comparator with every bench through the detector model; Zin, power, OUT-at-idle, offset and extra-edge rows met on the schematic, with the Vce rows of the trains and the delay, the start-up Vce row failing; pulses below 100 uA missed except at fast_hot on the comparator's schematic, and with its layout the 100 uA pulses as well; delay over 1.5 ns; no layout |
+| kc_channel           | signoff/channel.toml    | Schematic of bias, buffer and comparator with every bench through the detector model; Zin, power, OUT-at-idle, offset, extra-edge and the Vce rows of the trains and the delay met on the schematic; start-up Vce row failing; pulses below 100 uA missed except at fast_hot on the comparator's schematic, and with its layout the 100 uA pulses as well; delay over 1.5 ns; no layout |
 
 ## 4. Repository
 
